@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# Read decoding for the column benches
+"""Decodes DOUT, FL, FU and FH at the expected read times and counts misclassified reads.
+
+Usage: decode.py BENCH [--trace FILE] [--expect FILE]
+The trace is ngspice wrdata output with a single time scale and vector names
+(time, dout, fl, fu, fh, vdd); the expect file comes from benches/vectors.py.
+Prints one line per read and then 'errors = N'. Exits non-zero on any input it cannot read.
+"""
+import argparse
+import os
+import sys
+
+STATES = ("L", "0", "U", "1", "H")
+OUTPUTS = ("dout", "fl", "fu", "fh")
+
+
+class DecodeError(Exception):
+    pass
+
+
+def read_trace(path):
+    with open(path) as f:
+        head = f.readline().split()
+        names = [n.lower() for n in head]
+        want = ["time"] + [f"v({o})" for o in OUTPUTS] + ["v(vdd)"]
+        if names != want:
+            raise DecodeError(f"{path}: columns {head}, expected {want}")
+        rows = []
+        for number, line in enumerate(f, start=2):
+            fields = line.split()
+            if len(fields) != len(want):
+                raise DecodeError(f"{path}:{number}: {len(fields)} fields, expected {len(want)}")
+            try:
+                rows.append([float(x) for x in fields])
+            except ValueError:
+                raise DecodeError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 2:
+        raise DecodeError(f"{path}: no samples")
+    for a, b in zip(rows, rows[1:]):
+        if b[0] < a[0]:
+            raise DecodeError(f"{path}: time goes back at {b[0]:.4e} s")
+    return rows
+
+
+def read_expect(path):
+    reads = []
+    with open(path) as f:
+        for number, line in enumerate(f, start=1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            fields = line.split(None, 3)
+            if len(fields) < 3 or fields[2] not in STATES:
+                raise DecodeError(f"{path}:{number}: cannot read '{line.strip()}'")
+            try:
+                reads.append((float(fields[0]), int(fields[1]), fields[2],
+                              fields[3].strip() if len(fields) > 3 else ""))
+            except ValueError:
+                raise DecodeError(f"{path}:{number}: cannot read '{line.strip()}'")
+    if not reads:
+        raise DecodeError(f"{path}: no reads")
+    return reads
+
+
+def sample(rows, time):
+    if time < rows[0][0] or time > rows[-1][0]:
+        raise DecodeError(f"read at {time:.4e} s lies outside the trace")
+    for a, b in zip(rows, rows[1:]):
+        if a[0] <= time <= b[0]:
+            if b[0] == a[0]:
+                return b[1:]
+            share = (time - a[0]) / (b[0] - a[0])
+            return [x + share * (y - x) for x, y in zip(a[1:], b[1:])]
+    raise DecodeError(f"no sample at {time:.4e} s")
+
+
+def state_of(levels):
+    """Maps the four output bits to a state, or None for a code the decode table never gives."""
+    dout, fl, fu, fh = levels
+    code = (dout, fl, fu, fh)
+    table = {(0, 1, 0, 0): "L", (0, 0, 0, 0): "0", (0, 0, 1, 0): "U", (1, 0, 1, 0): "U",
+             (1, 0, 0, 0): "1", (1, 0, 0, 1): "H"}
+    return table.get(code)
+
+
+def decode(rows, reads):
+    results = []
+    for time, row, want, label in reads:
+        values = sample(rows, time)
+        vdd = values[4]
+        if vdd <= 0:
+            raise DecodeError(f"no supply at {time:.4e} s")
+        levels = []
+        for v in values[:4]:
+            if v > 0.7 * vdd:
+                levels.append(1)
+            elif v < 0.3 * vdd:
+                levels.append(0)
+            else:
+                levels.append(None)
+        got = state_of(levels) if None not in levels else None
+        results.append((time, row, want, got, label))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench")
+    parser.add_argument("--trace")
+    parser.add_argument("--expect")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    trace = args.trace or os.path.join(folder, args.bench + ".trace")
+    expect = args.expect or os.path.join("tests", "cases", args.bench + ".expect")
+    try:
+        rows = read_trace(trace)
+        reads = read_expect(expect)
+        results = decode(rows, reads)
+    except (OSError, DecodeError) as err:
+        print(f"decode: {err}", file=sys.stderr)
+        return 2
+    errors = 0
+    for time, row, want, got, label in results:
+        ok = got == want
+        errors += not ok
+        print(f"read at {time * 1e9:8.1f} ns row {row:2d}: expected {want}, got {got or 'invalid'}"
+              f"{'' if ok else '  MISS'}  {label}")
+    print(f"reads = {len(results)}")
+    print(f"errors = {errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
