@@ -7,14 +7,21 @@ XSCHEM_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all netlists column test signoff vectors cell-list cosim
+.PHONY: all netlists column test signoff vectors cell-list cosim trim unit
 all: mtj netlists rtl cosim vectors cell-list
 
 include $(sort $(wildcard mk/*.mk))
 
 netlists: sense-netlists write-netlists bitcell-netlist
 
-vectors: tests/cases/column.vec
+# netlist one leaf schematic as a subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$*: symbol missing" >&2; rm -f $@; exit 1; }
+
+vectors: tests/cases/column.vec tests/cases/read.vec
 
 tests/cases/%.vec tests/cases/%.expect &: benches/vectors.py
 	python3 benches/vectors.py $*
@@ -29,15 +36,27 @@ cell-list: build/rtl/cells.txt signoff/unasense.toml
 column: all
 	signoff sim signoff/unasense.toml column --corner $(CORNER)
 
+# unit tests of the measurement scripts
+unit:
+	python3 -m unittest -v tests/test_decode.py
+
 # everything CI runs
-test: all mtj-check rtl-test
+test: all unit mtj-check rtl-test
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
 # control logic for the co-simulated column bench
-cosim: build/rtl/column_control_cosim.vvp
+cosim: build/rtl/column_control_cosim.vvp build/rtl/column_control_powerup.vvp
 build/rtl/column_control_cosim.vvp: rtl/column_control_cosim.sv rtl/column_control.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+build/rtl/column_control_powerup.vvp: rtl/column_control_cosim.sv rtl/column_control.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -DPOWERUP_WRITE -o $@ $^
+
+# trim sweep at 27 C and typical supply for every process corner
+trim: all
+	signoff sim signoff/unasense.toml trim --at temp=27 --at vdd=1.2 --at vddh=3.3
+	python3 trim/collect.py

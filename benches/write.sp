@@ -39,7 +39,7 @@ xdrv blc slc vbn w0on w1on weak dis vdd vddhw 0 write_driver
 xcol bl sl blc slc cs 0 col_select
 rmtj bl mid {rload}
 vmeas mid drain 0
-xacc drain wl sl 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+xacc drain wl sl 0 sg13_hv_nmos w=12u l=0.45u ng=2 m=1
 xret slc ret 0 read_return
 
 .options method=gear reltol=1e-4

@@ -35,15 +35,25 @@ module column_control_cosim (
   );
 
   // Start the flops idle, because the simulator has no power-up state of its own
+  // The power-up bench builds this wrapper with POWERUP_WRITE, which starts them in
+  // phase 1 of a write of 1 to row 3, column 0.
   initial begin
+`ifdef POWERUP_WRITE
+    control.write0_q   = 1'b0;
+    control.write1_q   = 1'b1;
+    control.row_addr_q = 4'd3;
+    control.row_q      = 16'h0008;
+    control.col_q      = 16'h0001;
+`else
     control.write0_q   = 1'b0;
     control.write1_q   = 1'b0;
-    control.phase2_q   = 1'b0;
-    control.weak_q     = 1'b0;
     control.row_addr_q = '0;
-    control.col_addr_q = '0;
     control.row_q      = '0;
     control.col_q      = '0;
+`endif
+    control.phase2_q   = 1'b0;
+    control.weak_q     = 1'b0;
+    control.col_addr_q = '0;
     control.trim_q     = '0;
   end
 

@@ -1,0 +1,128 @@
+unasense read bench
+
+* trim code of this process corner
+* Each process corner of the sign-off table has its own pair of supplies, so the pair selects the code.
+.include $ROOT/trim/codes.inc
+.param trim_code={vdd<1.14 ? (vddh<3.3 ? code_ss : code_sf) : (vdd>1.26 ? (vddh>3.3 ? code_ff : code_fs) : code_tt)}
+.param trim_bit0={floor(trim_code/1)-2*floor(trim_code/2)}
+.param trim_bit1={floor(trim_code/2)-2*floor(trim_code/4)}
+.param trim_bit2={floor(trim_code/4)-2*floor(trim_code/8)}
+.param trim_bit3={floor(trim_code/8)-2*floor(trim_code/16)}
+
+* supplies, ramped from zero so that the operating point is trivial
+* The first cycle starts at 500 ns, once the bias lines have settled.
+vdd VDD 0 pwl(0 0 10n {vdd})
+vddh VDDH 0 pwl(0 0 10n {vddh})
+
+* bench reference current, 10 Mohm source impedance
+iref VDDH IREF 10u
+rref VDDH IREF 10meg
+
+* pins from the vector file through two kit inverters each
+.model stim d_source(input_file="$ROOT/tests/cases/read.vec")
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+astim [d_clk d_ra0 d_ra1 d_ra2 d_ra3 d_ca0 d_ca1 d_ca2 d_ca3 d_re d_w0 d_w1 d_ww] stim
+adac [d_clk d_ra0 d_ra1 d_ra2 d_ra3 d_ca0 d_ca1 d_ca2 d_ca3 d_re d_w0 d_w1 d_ww] [a_clk a_ra0 a_ra1 a_ra2 a_ra3 a_ca0 a_ca1 a_ca2 a_ca3 a_re a_w0 a_w1 a_ww] dac
+xia_clk b_clk a_clk VDD 0 sg13g2_inv_1
+xib_clk CLK b_clk VDD 0 sg13g2_inv_1
+xia_ra0 b_ra0 a_ra0 VDD 0 sg13g2_inv_1
+xib_ra0 RA0 b_ra0 VDD 0 sg13g2_inv_1
+xia_ra1 b_ra1 a_ra1 VDD 0 sg13g2_inv_1
+xib_ra1 RA1 b_ra1 VDD 0 sg13g2_inv_1
+xia_ra2 b_ra2 a_ra2 VDD 0 sg13g2_inv_1
+xib_ra2 RA2 b_ra2 VDD 0 sg13g2_inv_1
+xia_ra3 b_ra3 a_ra3 VDD 0 sg13g2_inv_1
+xib_ra3 RA3 b_ra3 VDD 0 sg13g2_inv_1
+xia_ca0 b_ca0 a_ca0 VDD 0 sg13g2_inv_1
+xib_ca0 CA0 b_ca0 VDD 0 sg13g2_inv_1
+xia_ca1 b_ca1 a_ca1 VDD 0 sg13g2_inv_1
+xib_ca1 CA1 b_ca1 VDD 0 sg13g2_inv_1
+xia_ca2 b_ca2 a_ca2 VDD 0 sg13g2_inv_1
+xib_ca2 CA2 b_ca2 VDD 0 sg13g2_inv_1
+xia_ca3 b_ca3 a_ca3 VDD 0 sg13g2_inv_1
+xib_ca3 CA3 b_ca3 VDD 0 sg13g2_inv_1
+xia_re b_re a_re VDD 0 sg13g2_inv_1
+xib_re RE b_re VDD 0 sg13g2_inv_1
+xia_w0 b_w0 a_w0 VDD 0 sg13g2_inv_1
+xib_w0 W0 b_w0 VDD 0 sg13g2_inv_1
+xia_w1 b_w1 a_w1 VDD 0 sg13g2_inv_1
+xib_w1 W1 b_w1 VDD 0 sg13g2_inv_1
+xia_ww b_ww a_ww VDD 0 sg13g2_inv_1
+xib_ww WW b_ww VDD 0 sg13g2_inv_1
+vtr0 a_tr0 0 {vdd*trim_bit0}
+xia_tr0 b_tr0 a_tr0 VDD 0 sg13g2_inv_1
+xib_tr0 TRIM0 b_tr0 VDD 0 sg13g2_inv_1
+vtr1 a_tr1 0 {vdd*trim_bit1}
+xia_tr1 b_tr1 a_tr1 VDD 0 sg13g2_inv_1
+xib_tr1 TRIM1 b_tr1 VDD 0 sg13g2_inv_1
+vtr2 a_tr2 0 {vdd*trim_bit2}
+xia_tr2 b_tr2 a_tr2 VDD 0 sg13g2_inv_1
+xib_tr2 TRIM2 b_tr2 VDD 0 sg13g2_inv_1
+vtr3 a_tr3 0 {vdd*trim_bit3}
+xia_tr3 b_tr3 a_tr3 VDD 0 sg13g2_inv_1
+xib_tr3 TRIM3 b_tr3 VDD 0 sg13g2_inv_1
+
+* whole column on transistors, control logic from the kit cells
+xcol RA0 RA1 RA2 RA3 CA0 CA1 CA2 CA3 RE W0 W1 WW TRIM0 TRIM1 TRIM2 TRIM3 CLK IREF DOUT FL FU FH WL0
++ WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BLL BLL BLL BLL BLL BLL BLL
++ BLL BLL BLL BLL BLL BLL BLL BLL SL0 SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL VDD
++ VDDH 0 unasense_column
+xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 SL0 BLL SLL 0 bench_array
++ st1=1
+
+* output loads
+xload_DOUT DOUT_b DOUT VDD 0 sg13g2_inv_1
+xload_FL FL_b FL VDD 0 sg13g2_inv_1
+xload_FU FU_b FU VDD 0 sg13g2_inv_1
+xload_FH FH_b FH VDD 0 sg13g2_inv_1
+
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+save v(dout) v(fl) v(fu) v(fh) v(vdd) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9) v(wl10) v(wl12) i(vdd)
++ v(bl0) v(xarr.xcell0.bottom) v(xarr.xcell1.bottom) v(xarr.xcell10.bottom) v(xarr.xcell12.bottom)
+tran 0.5n 790n
+rusage totcputime
+
+* access: word line at half VDDH to the last output at half VDD
+meas tran wl9a when v(wl9)={vddh/2} rise=1 from=500n
+meas tran fh9a when v(fh)={vdd/2} rise=1 from=520n
+meas tran fu9a when v(fu)={vdd/2} fall=1 from=520n
+meas tran wl6b when v(wl6)={vddh/2} rise=2 from=500n
+meas tran fh6b when v(fh)={vdd/2} fall=1 from=540n
+meas tran fu6b when v(fu)={vdd/2} rise=1 from=540n
+meas tran wl5c when v(wl5)={vddh/2} rise=1 from=500n
+meas tran fl5c when v(fl)={vdd/2} rise=1 from=560n
+meas tran fu5c when v(fu)={vdd/2} fall=1 from=560n
+meas tran wl0d when v(wl0)={vddh/2} rise=1 from=500n
+meas tran fh0d when v(fh)={vdd/2} fall=1 from=620n
+meas tran do0d when v(dout)={vdd/2} fall=1 from=620n
+let acc1 = max(fh9a, fu9a) - wl9a
+let acc2 = max(fh6b, fu6b) - wl6b
+let acc3 = max(fl5c, fu5c) - wl5c
+let acc4 = max(fh0d, do0d) - wl0d
+let access = max(max(acc1, acc2), max(acc3, acc4))*1e9
+echo "access_ns = $&access"
+
+* highest voltage across a good cell during its reads
+let vc0 = v(bl0) - v(xarr.xcell0.bottom)
+let vc1 = v(bl0) - v(xarr.xcell1.bottom)
+let vc10 = v(bl0) - v(xarr.xcell10.bottom)
+let vc12 = v(bl0) - v(xarr.xcell12.bottom)
+meas tran vm0 max vc0 from=620n to=640n
+meas tran vm1 max vc1 from=640n to=660n
+meas tran vm10 max vc10 from=700n to=720n
+meas tran vm12 max vc12 from=760n to=780n
+let vmtj = max(max(vm0, vm1), max(vm10, vm12))
+echo "vmtj_v = $&vmtj"
+
+* mean supply current over the eight back-to-back reads
+meas tran ivdd avg i(vdd) from=500n to=660n
+let idd = -ivdd*1e6
+echo "idd_ua = $&idd"
+
+set wr_singlescale
+set wr_vecnames
+wrdata read.trace v(dout) v(fl) v(fu) v(fh) v(vdd)
+.endc
+.end

@@ -1,0 +1,113 @@
+# Read decoding and trim collection tests
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "trim"))
+import collect  # noqa: E402
+import decode  # noqa: E402
+
+HEADER = "time v(dout) v(fl) v(fu) v(fh) v(vdd)\n"
+
+
+def trace(rows):
+    return HEADER + "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows)
+
+
+class DecodeTest(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def run_decode(self, trace_text, expect_text):
+        return decode.main(["t", "--trace", self.write(trace_text), "--expect", self.write(expect_text)])
+
+    def test_known_states(self):
+        # H from 0 to 10 ns, then L, sampled inside each
+        rows = [[0, 1.2, 0, 0, 1.2, 1.2], [10e-9, 1.2, 0, 0, 1.2, 1.2],
+                [10.1e-9, 0, 1.2, 0, 0, 1.2], [20e-9, 0, 1.2, 0, 0, 1.2]]
+        results = decode.decode(decode.read_trace(self.write(trace(rows))),
+                                decode.read_expect(self.write("5e-9 9 H a\n15e-9 5 L b\n")))
+        self.assertEqual([r[3] for r in results], ["H", "L"])
+
+    def test_swapped_edge_is_an_error(self):
+        # the same trace, read with the two states swapped, gives two misses
+        rows = [[0, 1.2, 0, 0, 1.2, 1.2], [10e-9, 1.2, 0, 0, 1.2, 1.2],
+                [10.1e-9, 0, 1.2, 0, 0, 1.2], [20e-9, 0, 1.2, 0, 0, 1.2]]
+        results = decode.decode(decode.read_trace(self.write(trace(rows))),
+                                decode.read_expect(self.write("5e-9 9 L a\n15e-9 5 H b\n")))
+        self.assertEqual(sum(r[2] != r[3] for r in results), 2)
+
+    def test_other_codes_read_as_undefined(self):
+        self.assertEqual(decode.state_of((1, 0, 1, 0)), "U")
+        self.assertEqual(decode.state_of((0, 0, 1, 0)), "U")
+        self.assertIsNone(decode.state_of((1, 1, 0, 0)))
+        self.assertEqual(decode.state_of((0, 0, 0, 0)), "0")
+        self.assertEqual(decode.state_of((1, 0, 0, 0)), "1")
+
+    def test_middle_level_is_invalid(self):
+        rows = [[0, 0.6, 0, 0, 0, 1.2], [10e-9, 0.6, 0, 0, 0, 1.2]]
+        results = decode.decode(decode.read_trace(self.write(trace(rows))),
+                                decode.read_expect(self.write("5e-9 0 0 a\n")))
+        self.assertIsNone(results[0][3])
+
+    def test_missing_trace_fails(self):
+        self.assertNotEqual(decode.main(["t", "--trace", "/nonexistent/trace",
+                                         "--expect", self.write("5e-9 0 0 a\n")]), 0)
+
+    def test_garbled_trace_fails(self):
+        rows = trace([[0, 0, 0, 0, 0, 1.2], [10e-9, 0, 0, 0, 0, 1.2]]).replace("0.000000e+00", "x", 1)
+        self.assertNotEqual(self.run_decode(rows, "5e-9 0 0 a\n"), 0)
+
+    def test_wrong_columns_fail(self):
+        text = "time v(dout) v(fl) v(fh) v(fu) v(vdd)\n0 0 0 0 0 1.2\n1e-8 0 0 0 0 1.2\n"
+        self.assertNotEqual(self.run_decode(text, "5e-9 0 0 a\n"), 0)
+
+    def test_read_outside_trace_fails(self):
+        rows = trace([[0, 0, 0, 0, 0, 1.2], [10e-9, 0, 0, 0, 0, 1.2]])
+        self.assertNotEqual(self.run_decode(rows, "50e-9 0 0 a\n"), 0)
+
+    def test_garbled_expect_fails(self):
+        rows = trace([[0, 0, 0, 0, 0, 1.2], [10e-9, 0, 0, 0, 0, 1.2]])
+        self.assertNotEqual(self.run_decode(rows, "5e-9 0 Q a\n"), 0)
+        self.assertNotEqual(self.run_decode(rows, "# nothing\n"), 0)
+
+
+class CollectTest(unittest.TestCase):
+    def log(self, text):
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "run.log")
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+
+    def test_known_log(self):
+        text = "crossing_t0 = 7\ncrossing_t1 = 9\ncrossing_t2 = 12\ncrossing_t3 = 2\n"
+        self.assertEqual(collect.parse(self.log(text)), [7, 9, 12, 2, 10])
+
+    def test_inner_thresholds_in_either_order(self):
+        # the two inner crossings give the same code whichever is higher
+        self.assertEqual(collect.choose([0, 6, 11, 16]), 8)
+        self.assertEqual(collect.choose([16, 11, 6, 0]), 8)
+
+    def test_code_is_clamped(self):
+        self.assertEqual(collect.choose([16, 16, 16, 16]), 15)
+        self.assertEqual(collect.choose([0, 0, 1, 0]), 0)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(ValueError):
+            collect.parse(self.log("crossing_t0 = 7\ncrossing_t1 = 8\n"))
+
+    def test_crossing_out_of_range_fails(self):
+        text = "crossing_t0 = 7\ncrossing_t1 = 9\ncrossing_t2 = 17\ncrossing_t3 = 12\n"
+        with self.assertRaises(ValueError):
+            collect.parse(self.log(text))
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

@@ -1,0 +1,89 @@
+# unasense
+
+unasense is the read and self-test column of a 16 by 16 STT-MRAM macro on IHP SG13G2. A window read
+compares the cell against four rppd references at once and sorts it into five states: L (pinhole
+short), 0, U (intermediate), 1 and H (extreme high). A weak write at 26 uA finds cells that switch too
+easily. The column is product IP for a network switch chip that keeps its boot configuration in MRAM,
+so a cell that a single-reference read would pass as a valid bit is flagged instead.
+
+```
+ RA CA RE W0 W1 WW TRIM CLK             VDDH                     IREF
+  |  |  |  |  |  |   |   |                |                         |
+ +-------------------------+     +------------------+       +-------------+
+ | column_control          |---->| word-line drivers|------>| WL[15:0]    |--- array, 16 x 16
+ | registers, decode,      |---->| column drivers   |       +-------------+    access device + MTJ
+ | read and write timing   |     +------------------+              |           BL[15:0], SL[15:0]
+ +-------------------------+              |                        v
+     | sense_en     ^ c0..c3              v                 column switches (sg13_hv)
+ +--------+   +---------------+   +---------------+         |            |
+ | strobe |-->| 4 StrongARM   |<--| 5 sense legs  |<-- BLC -+-- SLC -- read return
+ +--------+   | + SR latches  |   | IR, clamp,    |         |
+              +---------------+   | isolation     |   write driver (H-bridge, sg13_hv)
+                                  +---------------+         ^
+                                  | ref column    |    bias (IREF mirrors, VCLAMP, VPRE)
+                                  | rppd + trim   |
+                                  +---------------+
+ Outputs: DOUT FL FU FH
+```
+
+## Results
+
+Every figure below names its bench and corner. All figures come from the schematic netlists; no
+layout is drawn yet, and no figure comes from the model. The runs are `signoff run
+signoff/unasense.toml` in CI, except where a row says otherwise.
+
+RESULTS_TABLE
+
+Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
+
+## Setting up and running
+
+Two commands set a fresh machine up and use it. The first runs the main job, the whole column bench
+at the typical corner. The second is the test command that CI runs.
+
+```
+make column            # builds everything, then simulates the column bench at tt
+.ci/run                # builds everything from source, runs every test and signoff run on signoff/*.toml
+```
+
+`make test` is the test command that `.ci/run` calls. `make trim` repeats the trim sweep of every
+process corner at 27 C and 1.2 V and rewrites `trim/codes.csv` and `trim/codes.inc`.
+
+The project needs the tools of this machine: ngspice with OSDI and d_cosim, xschem, OpenVAF, Icarus
+Verilog, Yosys and OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+command. `signoff` judges the benches against the locked limits. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RA[3:0], CA[3:0] | input | row and column address |
+| RE, W0, W1 | input | read, write-0 and write-1 enables |
+| WW | input | weak write, qualifies W0 or W1 |
+| TRIM[3:0] | input | reference trim code |
+| CLK | input | 50 MHz clock |
+| IREF | input | 10 uA reference current into the pin |
+| DOUT, FL, FU, FH | output | data bit and the L, U and H flags |
+| WL[15:0], BL[15:0], SL[15:0] | array | word lines, bit lines and source lines |
+| VDD, VDDH, VSS | supply | 1.08 to 1.32 V, 3.0 to 3.6 V, ground |
+
+The pins are sampled on the rising edge of CLK and must change on the falling edge. A read takes one
+cycle, and a write holds W0 or W1 for two cycles. RE with W0 or W1, and W0 with W1, do nothing and the
+outputs hold.
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one block a file |
+| `spice/` | column top, column core, sense core, bench array |
+| `models/` | MTJ model in Verilog-A |
+| `rtl/` | column_control and its co-simulation wrapper |
+| `benches/` | ngspice decks, vector generator and read decoder |
+| `trim/` | trim codes and their collector |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | design review, datasheet, design notes |
+| `tests/` | unit tests, bench vectors in `tests/cases/` |
+
+The datasheet is `doc/datasheet.md`, the design review `doc/design_review.rst`.
