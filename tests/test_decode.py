@@ -99,9 +99,13 @@ class CollectTest(unittest.TestCase):
         self.assertEqual(collect.choose([16, 16, 16, 16]), 15)
         self.assertEqual(collect.choose([0, 0, 1, 0]), 0)
 
-    def test_missing_figure_fails(self):
+    def test_missing_inner_crossing_fails(self):
         with self.assertRaises(ValueError):
             collect.parse(self.log("crossing_t0 = 7\ncrossing_t1 = 8\n"))
+
+    def test_missing_outer_crossing_is_recorded(self):
+        text = "crossing_t0 = 7\ncrossing_t1 = 6\ncrossing_t2 = 5\n"
+        self.assertEqual(collect.parse(self.log(text)), [7, 6, 5, None, 5])
 
     def test_crossing_out_of_range_fails(self):
         text = "crossing_t0 = 7\ncrossing_t1 = 9\ncrossing_t2 = 17\ncrossing_t3 = 12\n"
