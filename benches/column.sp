@@ -154,7 +154,7 @@ xload_FH FH_b FH VDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(dout) v(fl) v(fu) v(fh) v(vdd)
-tran 0.5n 2050n
+tran 1n 2050n
 rusage all
 set wr_singlescale
 set wr_vecnames
