@@ -79,24 +79,32 @@ xload_FH FH_b FH VDD 0 sg13g2_inv_1
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save v(dout) v(fl) v(fu) v(fh) v(vdd) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9) v(wl10) v(wl12) i(vdd)
+save v(dout) v(fl) v(fu) v(fh) v(vdd) v(vddh) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9) v(wl10) v(wl12) i(vdd)
 + v(bl0) v(xarr.xcell0.bottom) v(xarr.xcell1.bottom) v(xarr.xcell10.bottom) v(xarr.xcell12.bottom)
 tran 0.5n 790n
 rusage totcputime
 
 * access: word line at half VDDH to the last output at half VDD
-meas tran wl9a when v(wl9)={vddh/2} rise=1 from=500n
-meas tran fh9a when v(fh)={vdd/2} rise=1 from=520n
-meas tran fu9a when v(fu)={vdd/2} fall=1 from=520n
-meas tran wl6b when v(wl6)={vddh/2} rise=2 from=500n
-meas tran fh6b when v(fh)={vdd/2} fall=1 from=540n
-meas tran fu6b when v(fu)={vdd/2} rise=1 from=540n
-meas tran wl5c when v(wl5)={vddh/2} rise=1 from=500n
-meas tran fl5c when v(fl)={vdd/2} rise=1 from=560n
-meas tran fu5c when v(fu)={vdd/2} fall=1 from=560n
-meas tran wl0d when v(wl0)={vddh/2} rise=1 from=500n
-meas tran fh0d when v(fh)={vdd/2} fall=1 from=620n
-meas tran do0d when v(dout)={vdd/2} fall=1 from=620n
+let wl9h = v(wl9) - v(vddh)/2
+let wl6h = v(wl6) - v(vddh)/2
+let wl5h = v(wl5) - v(vddh)/2
+let wl0h = v(wl0) - v(vddh)/2
+let fhh = v(fh) - v(vdd)/2
+let fuh = v(fu) - v(vdd)/2
+let flh = v(fl) - v(vdd)/2
+let douth = v(dout) - v(vdd)/2
+meas tran wl9a when wl9h=0 rise=1 from=500n
+meas tran fh9a when fhh=0 rise=1 from=520n
+meas tran fu9a when fuh=0 fall=1 from=520n
+meas tran wl6b when wl6h=0 rise=2 from=500n
+meas tran fh6b when fhh=0 fall=1 from=540n
+meas tran fu6b when fuh=0 rise=1 from=540n
+meas tran wl5c when wl5h=0 rise=1 from=500n
+meas tran fl5c when flh=0 rise=1 from=560n
+meas tran fu5c when fuh=0 fall=1 from=560n
+meas tran wl0d when wl0h=0 rise=1 from=500n
+meas tran fh0d when fhh=0 fall=1 from=620n
+meas tran do0d when douth=0 fall=1 from=620n
 let acc1 = max(fh9a, fu9a) - wl9a
 let acc2 = max(fh6b, fu6b) - wl6b
 let acc3 = max(fl5c, fu5c) - wl5c

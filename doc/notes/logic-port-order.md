@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With `read_slang`, the synthesised module listed its ports as `clk, y, z, d, e, q, m` for a source that declared `clk, d, e, q, m, y, z`. `write_spice` writes the subcircuit ports in that order, so the integrator's benches would have connected the wrong pins.
+With `read_slang`, the synthesised module listed its ports as `clk, y, z, d, e, q, m` for a source that declared `clk, d, e, q, m, y, z`. `write_spice` writes the subcircuit ports in that order, so the column netlist would have connected the wrong pins.
 
 ## Cause
 
