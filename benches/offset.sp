@@ -20,7 +20,7 @@ unasense threshold bisection
 set num_threads=1
 save v(c0) v(c1) v(c2) v(c3)
 
-* bisect each threshold from 8 percent either side of its reference, to 0.25 percent
+* bisect each threshold from 8 percent either side of its reference, to 0.5 percent
 * Bisection state lives in shell variables, because vectors follow the plots that reset makes.
 set refs = ( 2500 6500 8000 29700 )
 foreach k 0 1 2 3
@@ -31,7 +31,7 @@ foreach k 0 1 2 3
   set lo = "$&lov"
   set hi = "$&hiv"
   let step = 0
-  while step < 5
+  while step < 4
     let midv = ($lo+$hi)/2
     set mid = "$&midv"
     alterparam rcell = $mid

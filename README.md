@@ -32,7 +32,26 @@ Every figure below names its bench and corner. All figures come from the schemat
 layout is drawn yet, and no figure comes from the model. The runs are `signoff run
 signoff/unasense.toml` in CI, except where a row says otherwise.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run | Status |
+|---|---|---|---|---|---|
+| column_typical: misclassified reads | 0 | COLTT | tt | bench column | COLST |
+| classification: misclassified reads | 0 at every corner | see pending | all | bench column | open |
+| read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 12 at tt, 2 of 12 at fast | tt, fast | bench read | open at fast |
+| read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.140 V (0.137 V at tt) | fast | bench read | open |
+| read.idd_ua: VDD current, continuous read | 300 uA at tt | 354 uA | tt | bench read | open |
+| read.access_ns | 6 ns at slow | not measured yet | slow | bench read | open |
+| write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | every corner, 5 and 10 kohm | bench write | met |
+| write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | every corner, 5 and 10 kohm | bench write | met |
+| trimmed thresholds (code 8, no mismatch) | 2 % | -1.4, +2.7, +3.0, over +4.8 % | tt | bench offset | open |
+| series resistance of the data path | 400 ohm at tt | about 335 ohm | tt | bench offset | see CI |
+| offset sigma at each threshold | 2 % over 40 samples | see CI | tt | bench offset | open |
+| model, BIST and flow rows | | not built | | | open |
+
+The write figures come from `signoff sim` runs of bench write at each corner while the write path was
+designed; the thresholds from a `signoff sim` run of bench offset at tt with code 8; the read figures
+from the CI run of the read bench (the access measure of that run failed and was mended afterwards).
+The column bench costs about an hour of CPU at tt with the control logic co-simulated from its RTL,
+and the read bench about 45 CPU minutes for 14 cycles with the logic on transistors.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
