@@ -32,7 +32,8 @@ means the covering run does not exist yet or misses its limit, and the item stan
      - Matched-leg integrating sense: every leg has the same cascoded source on a static gate line
        held by MIM capacitors, and every node starts from the same precharge level.
      - Bench ``read``, row ``read_orders``: reads in the orders U then H, H then U, L then U and H
-       then 0 at every corner, schematic. The extracted core and the step bench per comparator are
+       then 0 at tt, slow and fast, schematic. All 12 reads decode at tt; at fast the H cell reads
+       as 1. The extracted core and the step bench per comparator are
        not built (open).
    * - DR-3
      - The offset budget left out the series resistance and the clamp compression; t0 came to 2.3
@@ -40,8 +41,8 @@ means the covering run does not exist yet or misses its limit, and the item stan
      - high
      - Series resistance held to 0.4 kohm, clamps on the replica gate line, node capacitance with a
        MIM share, offset table in resistance.
-     - Bench ``offset``: ``rs_ohm`` from the settled read at tt (row ``series_resistance``), and
-       the four offset rows, 40 samples at tt. The clamps are 20 um2, not the planned 150 um2, and
+     - Bench ``offset``: ``rs_ohm`` from the settled read at tt (row ``series_resistance``, 362
+       ohm in the first CI sample), and the four offset rows, 40 samples at tt. The clamps are 20 um2, not the planned 150 um2, and
        the comparator inputs 1 um2, so the offset rows are open.
    * - DR-4
      - After W1 into the H cell the bit line kept about 2 V into the next read.
@@ -57,7 +58,9 @@ means the covering run does not exist yet or misses its limit, and the item stan
      - One convention: current from BL to SL writes 0, W0 drives BL, W1 drives SL, reads flow from
        BL to SL.
      - Bench ``column`` at tt: DOUT of every cell after the checkerboard write (row
-       ``column_typical``). Repeated reads of the weak cell at slow are not run yet (open).
+       ``column_typical``), open because the bench runs past its CI limit. The read bench at tt
+       decodes a 0 and a 1 cell correctly. Repeated reads of the weak cell at slow are not run yet
+       (open).
    * - DR-6
      - Without a reset pin the enable flops come up as a write in one power-up of four, and the
        driver sends 50 uA into the addressed cell.
@@ -74,7 +77,10 @@ means the covering run does not exist yet or misses its limit, and the item stan
      - medium
      - CPU time measured per cycle; the column bench co-simulates column_control from its RTL
        behind kit buffers; the read bench keeps the transistor logic.
-     - CPU seconds from the logs of the column and read benches in the README.
+     - CPU figures in the README: the synthesised logic costs about 66 CPU seconds a cycle, the
+       read bench about 3 CPU minutes a cycle with it, and the co-simulated column bench more than
+       50 CPU seconds a cycle (more than 82 CPU minutes for 97 cycles). Open: far above the
+       targets.
    * - R2-1
      - Pins that change just after the rising edge cut a read off when the live pin falls, and
        shorten a two-cycle write, so the discharge half cycle is lost.

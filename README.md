@@ -34,7 +34,7 @@ signoff/unasense.toml` in CI, except where a row says otherwise.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| column_typical: misclassified reads | 0 | COLTT | tt | bench column | COLST |
+| column_typical: misclassified reads | 0 | not shown: the bench ran past 82 minutes | tt | bench column | open |
 | classification: misclassified reads | 0 at every corner | see pending | all | bench column | open |
 | read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 12 at tt, 2 of 12 at fast | tt, fast | bench read | open at fast |
 | read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.140 V (0.137 V at tt) | fast | bench read | open |
@@ -50,8 +50,11 @@ signoff/unasense.toml` in CI, except where a row says otherwise.
 The write figures come from `signoff sim` runs of bench write at each corner while the write path was
 designed; the thresholds from a `signoff sim` run of bench offset at tt with code 8; the read figures
 from the CI run of the read bench (the access measure of that run failed and was mended afterwards).
-The column bench costs about an hour of CPU at tt with the control logic co-simulated from its RTL,
-and the read bench about 45 CPU minutes for 14 cycles with the logic on transistors.
+The column bench ran for more than 82 CPU minutes at every corner in CI, eight runs side by side,
+with the control logic co-simulated from its RTL, so its 97 cycles cost more than 50 CPU seconds
+each. The read bench took about 43 CPU minutes at tt for 14 cycles with the logic on transistors,
+about 3 minutes a cycle. The synthesised logic alone costs about 66 CPU seconds a cycle. Both
+benches stand far above their CPU targets, and `signoff/pending` says which rows this holds open.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
