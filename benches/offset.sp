@@ -23,6 +23,7 @@ save v(c0) v(c1) v(c2) v(c3)
 * bisect each threshold from 8 percent either side of its reference, to 0.5 percent
 * Bisection state lives in shell variables, because vectors follow the plots that reset makes.
 set refs = ( 2500 6500 8000 29700 )
+let at_limit = 0
 foreach k 0 1 2 3
   let kk = $k + 1
   set ki = "$&kk"
@@ -49,7 +50,12 @@ foreach k 0 1 2 3
   end
   let thr = ($lo+$hi)/2
   set thr$k = "$&thr"
+
+  * count a threshold that never left the bracket, whose error is then at least the bracket
+  let pinned = (abs($lo - lov) lt 1e-4*lov) + (abs($hi - hiv) lt 1e-4*hiv)
+  let at_limit = at_limit + pinned
 end
+echo "at_limit = $&at_limit"
 
 * series resistance of the data path in the settled read of a 6.5 kohm cell
 alterparam rcell = 6500

@@ -11,7 +11,7 @@ A read takes one 20 ns cycle. The rising edge of CLK registers RE and the addres
 the column switches, the read return and the isolation devices of the five sense legs turn on, and
 the strobe block runs three phases from the sense enable:
 
-| Phase | Length at tt | What happens |
+| Phase | Length at tt (schematic, threshold bench while designing) | What happens |
 |---|---|---|
 | BLD | about 1.8 ns | every bit line, real and replica, is held at VSS while the gate edges settle |
 | bit-line charge | about 1 ns | the clamps charge the bit lines to their read level, the sense nodes stay at VPRE |
