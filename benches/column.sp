@@ -17,37 +17,9 @@ vddh VDDH 0 pwl(0 0 10n {vddh})
 iref VDDH IREF 10u
 rref VDDH IREF 10meg
 
-* pins from the vector file through two kit inverters each
+* pins from the vector file, trim pins through two kit inverters each
 .model stim d_source(input_file="$ROOT/tests/cases/column.vec")
-.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 astim [d_clk d_ra0 d_ra1 d_ra2 d_ra3 d_ca0 d_ca1 d_ca2 d_ca3 d_re d_w0 d_w1 d_ww] stim
-adac [d_clk d_ra0 d_ra1 d_ra2 d_ra3 d_ca0 d_ca1 d_ca2 d_ca3 d_re d_w0 d_w1 d_ww] [a_clk a_ra0 a_ra1 a_ra2 a_ra3 a_ca0 a_ca1 a_ca2 a_ca3 a_re a_w0 a_w1 a_ww] dac
-xia_clk b_clk a_clk VDD 0 sg13g2_inv_1
-xib_clk CLK b_clk VDD 0 sg13g2_inv_1
-xia_ra0 b_ra0 a_ra0 VDD 0 sg13g2_inv_1
-xib_ra0 RA0 b_ra0 VDD 0 sg13g2_inv_1
-xia_ra1 b_ra1 a_ra1 VDD 0 sg13g2_inv_1
-xib_ra1 RA1 b_ra1 VDD 0 sg13g2_inv_1
-xia_ra2 b_ra2 a_ra2 VDD 0 sg13g2_inv_1
-xib_ra2 RA2 b_ra2 VDD 0 sg13g2_inv_1
-xia_ra3 b_ra3 a_ra3 VDD 0 sg13g2_inv_1
-xib_ra3 RA3 b_ra3 VDD 0 sg13g2_inv_1
-xia_ca0 b_ca0 a_ca0 VDD 0 sg13g2_inv_1
-xib_ca0 CA0 b_ca0 VDD 0 sg13g2_inv_1
-xia_ca1 b_ca1 a_ca1 VDD 0 sg13g2_inv_1
-xib_ca1 CA1 b_ca1 VDD 0 sg13g2_inv_1
-xia_ca2 b_ca2 a_ca2 VDD 0 sg13g2_inv_1
-xib_ca2 CA2 b_ca2 VDD 0 sg13g2_inv_1
-xia_ca3 b_ca3 a_ca3 VDD 0 sg13g2_inv_1
-xib_ca3 CA3 b_ca3 VDD 0 sg13g2_inv_1
-xia_re b_re a_re VDD 0 sg13g2_inv_1
-xib_re RE b_re VDD 0 sg13g2_inv_1
-xia_w0 b_w0 a_w0 VDD 0 sg13g2_inv_1
-xib_w0 W0 b_w0 VDD 0 sg13g2_inv_1
-xia_w1 b_w1 a_w1 VDD 0 sg13g2_inv_1
-xib_w1 W1 b_w1 VDD 0 sg13g2_inv_1
-xia_ww b_ww a_ww VDD 0 sg13g2_inv_1
-xib_ww WW b_ww VDD 0 sg13g2_inv_1
 vtr0 a_tr0 0 {vdd*trim_bit0}
 xia_tr0 b_tr0 a_tr0 VDD 0 sg13g2_inv_1
 xib_tr0 TRIM0 b_tr0 VDD 0 sg13g2_inv_1
@@ -62,20 +34,21 @@ xia_tr3 b_tr3 a_tr3 VDD 0 sg13g2_inv_1
 xib_tr3 TRIM3 b_tr3 VDD 0 sg13g2_inv_1
 
 * control logic co-simulated from its RTL behind kit buffers
-* d_cosim takes each vector most significant bit first.
+* d_cosim takes the ports in declared order (word lines, then the rest), each most significant bit first.
+* Feed the pins to the RTL straight from the vector source. Through an adc_bridge, a clock edge
+* that falls in an analog time step which is later rejected never reaches d_cosim, and the read
+* after it stays enabled for a whole cycle.
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_control_cosim.vvp"]
 .model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model dacq dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-aadc [ c3 c2 c1 c0 TRIM3 TRIM2 TRIM1 TRIM0 WW W1 W0 RE CA3 CA2 CA1 CA0 RA3 RA2 RA1 RA0 CLK]
-+ [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_WW q_W1 q_W0 q_RE q_CA3 q_CA2 q_CA1 q_CA0
-+ q_RA3 q_RA2 q_RA1 q_RA0 q_CLK] adc
-actl [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_WW q_W1 q_W0 q_RE q_CA3 q_CA2 q_CA1
-+ q_CA0 q_RA3 q_RA2 q_RA1 q_RA0 q_CLK]
-+ [ e_FH e_FU e_FL e_DOUT e_trim_q3 e_trim_q2 e_trim_q1 e_trim_q0 e_wr_dis e_wr_weak e_wr1_on
+aadc [ c3 c2 c1 c0 TRIM3 TRIM2 TRIM1 TRIM0 ] [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 ] adc
+actl [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 d_ww d_w1 d_w0 d_re d_ca3 d_ca2 d_ca1
++ d_ca0 d_ra3 d_ra2 d_ra1 d_ra0 d_clk]
++ [ e_wl_en15 e_wl_en14 e_wl_en13 e_wl_en12 e_wl_en11 e_wl_en10 e_wl_en9 e_wl_en8 e_wl_en7
++ e_wl_en6 e_wl_en5 e_wl_en4 e_wl_en3 e_wl_en2 e_wl_en1 e_wl_en0
++ e_FH e_FU e_FL e_DOUT e_trim_q3 e_trim_q2 e_trim_q1 e_trim_q0 e_wr_dis e_wr_weak e_wr1_on
 + e_wr0_on e_sense_en e_ret_en e_iso_en e_cs_en15 e_cs_en14 e_cs_en13 e_cs_en12 e_cs_en11 e_cs_en10
-+ e_cs_en9 e_cs_en8 e_cs_en7 e_cs_en6 e_cs_en5 e_cs_en4 e_cs_en3 e_cs_en2 e_cs_en1 e_cs_en0 e_wl_en15
-+ e_wl_en14 e_wl_en13 e_wl_en12 e_wl_en11 e_wl_en10 e_wl_en9 e_wl_en8 e_wl_en7 e_wl_en6 e_wl_en5
-+ e_wl_en4 e_wl_en3 e_wl_en2 e_wl_en1 e_wl_en0] control
++ e_cs_en9 e_cs_en8 e_cs_en7 e_cs_en6 e_cs_en5 e_cs_en4 e_cs_en3 e_cs_en2 e_cs_en1 e_cs_en0] control
 adacq [ e_wl_en0 e_wl_en1 e_wl_en2 e_wl_en3 e_wl_en4 e_wl_en5 e_wl_en6 e_wl_en7 e_wl_en8 e_wl_en9
 + e_wl_en10 e_wl_en11 e_wl_en12 e_wl_en13 e_wl_en14 e_wl_en15 e_cs_en0 e_cs_en1 e_cs_en2 e_cs_en3
 + e_cs_en4 e_cs_en5 e_cs_en6 e_cs_en7 e_cs_en8 e_cs_en9 e_cs_en10 e_cs_en11 e_cs_en12 e_cs_en13
@@ -153,11 +126,23 @@ xload_FH FH_b FH VDD 0 sg13g2_inv_1
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save v(dout) v(fl) v(fu) v(fh) v(vdd)
+save v(dout) v(fl) v(fu) v(fh) v(vdd) v(iref) v(xcore.xsense.vbp) v(xcore.xsense.vclamp) v(xcore.xsense.vpre)
++ v(c0) v(c1) v(c2) v(c3) @n.xarr.xcell0.n1[apfrac] @n.xarr.xcell1.n1[apfrac] @n.xarr.xcell2.n1[apfrac]
++ @n.xarr.xcell3.n1[apfrac] @n.xarr.xcell4.n1[apfrac] @n.xarr.xcell7.n1[apfrac] @n.xarr.xcell8.n1[apfrac]
++ @n.xarr.xcell10.n1[apfrac] @n.xarr.xcell11.n1[apfrac] @n.xarr.xcell12.n1[apfrac] @n.xarr.xcell13.n1[apfrac]
++ @n.xarr.xcell14.n1[apfrac] @n.xarr.xcell15.n1[apfrac]
 tran 1n 2050n
 rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata column.trace v(dout) v(fl) v(fu) v(fh) v(vdd)
+wrdata bias.trace v(iref) v(xcore.xsense.vbp) v(xcore.xsense.vclamp) v(xcore.xsense.vpre)
+
+* keep the comparator outputs and the cell states for review
+wrdata compare.trace v(c0) v(c1) v(c2) v(c3)
+wrdata cells.trace @n.xarr.xcell0.n1[apfrac] @n.xarr.xcell1.n1[apfrac] @n.xarr.xcell2.n1[apfrac]
++ @n.xarr.xcell3.n1[apfrac] @n.xarr.xcell4.n1[apfrac] @n.xarr.xcell7.n1[apfrac] @n.xarr.xcell8.n1[apfrac]
++ @n.xarr.xcell10.n1[apfrac] @n.xarr.xcell11.n1[apfrac] @n.xarr.xcell12.n1[apfrac] @n.xarr.xcell13.n1[apfrac]
++ @n.xarr.xcell14.n1[apfrac] @n.xarr.xcell15.n1[apfrac]
 .endc
 .end

@@ -2,10 +2,12 @@
 # Read decoding for the column benches
 """Decodes DOUT, FL, FU and FH at the expected read times and counts misclassified reads.
 
-Usage: decode.py BENCH [--trace FILE] [--expect FILE]
+Usage: decode.py BENCH [--trace FILE] [--expect FILE] [--vectors FILE] [--log FILE]
 The trace is ngspice wrdata output with a single time scale and vector names
-(time, dout, fl, fu, fh, vdd); the expect file comes from benches/vectors.py.
-Prints one line per read and then 'errors = N'. Exits non-zero on any input it cannot read.
+(time, dout, fl, fu, fh, vdd); the expect and vector files come from benches/vectors.py, and
+the log is the run's ngspice log with its rusage lines.
+Prints one line per read, then 'errors = N', the cycle count and the run time.
+Exits non-zero on any input it cannot read.
 """
 import argparse
 import os
@@ -83,6 +85,37 @@ def state_of(levels):
     return table.get(code)
 
 
+def count_cycles(path):
+    """Counts the rising CLK edges of a d_source vector file."""
+    cycles = 0
+    with open(path) as f:
+        for number, line in enumerate(f, start=1):
+            if not line.strip() or line.startswith("*"):
+                continue
+            fields = line.split()
+            if len(fields) < 2 or fields[1] not in ("0s", "1s"):
+                raise DecodeError(f"{path}:{number}: cannot read '{line.strip()}'")
+            cycles += fields[1] == "1s"
+    if cycles == 0:
+        raise DecodeError(f"{path}: no clock edge")
+    return cycles
+
+
+def run_seconds(path):
+    """Returns the simulation time that ngspice's rusage printed in the run log."""
+    seconds = None
+    with open(path, errors="replace") as f:
+        for line in f:
+            if line.startswith(("Total elapsed time (seconds)", "Total CPU time (seconds)")):
+                try:
+                    seconds = float(line.split("=")[1])
+                except (IndexError, ValueError):
+                    raise DecodeError(f"{path}: cannot read '{line.strip()}'")
+    if seconds is None:
+        raise DecodeError(f"{path}: no run time from rusage")
+    return seconds
+
+
 def decode(rows, reads):
     results = []
     for time, row, want, label in reads:
@@ -108,14 +141,20 @@ def main(argv=None):
     parser.add_argument("bench")
     parser.add_argument("--trace")
     parser.add_argument("--expect")
+    parser.add_argument("--vectors")
+    parser.add_argument("--log")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     trace = args.trace or os.path.join(folder, args.bench + ".trace")
     expect = args.expect or os.path.join("tests", "cases", args.bench + ".expect")
+    vectors = args.vectors or os.path.join("tests", "cases", args.bench + ".vec")
+    log = args.log or os.path.join(folder, "run.log")
     try:
         rows = read_trace(trace)
         reads = read_expect(expect)
         results = decode(rows, reads)
+        cycles = count_cycles(vectors)
+        seconds = run_seconds(log)
     except (OSError, DecodeError) as err:
         print(f"decode: {err}", file=sys.stderr)
         return 2
@@ -127,6 +166,9 @@ def main(argv=None):
               f"{'' if ok else '  MISS'}  {label}")
     print(f"reads = {len(results)}")
     print(f"errors = {errors}")
+    print(f"cycles = {cycles}")
+    print(f"run_s = {seconds:.0f}")
+    print(f"run_s_per_cycle = {seconds / cycles:.1f}")
     return 0
 
 

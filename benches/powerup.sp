@@ -12,14 +12,17 @@ unasense power-up bench
 * supplies in either order, 1 us ramps, the second 2 us after the first
 * order=0 raises VDD first, order=1 raises VDDH first.
 .param order=0
-.param tvdd={order*2u}
-.param tvddh={(1-order)*2u}
+.param tvdd={100n+order*2u}
+.param tvddh={100n+(1-order)*2u}
 vdd VDD 0 pwl(0 0 {tvdd} 0 {tvdd+1u} {vdd})
 vddh VDDH 0 pwl(0 0 {tvddh} 0 {tvddh+1u} {vddh})
 
 * bench reference current, 10 Mohm source impedance
-iref VDDH IREF 10u
-rref VDDH IREF 10meg
+* The reference has a supply of its own, so the VDDH current is the column's alone. The 10 uA
+* source is ideal and flows from the start, before either supply.
+vref VREF 0 pwl(0 0 {tvddh} 0 {tvddh+1u} {vddh})
+iref VREF IREF 10u
+rref VREF IREF 10meg
 
 * pins from the vector file through two kit inverters each
 .model stim d_source(input_file="$ROOT/tests/cases/powerup.vec")
@@ -52,21 +55,21 @@ xia_w1 b_w1 a_w1 VDD 0 sg13g2_inv_1
 xib_w1 W1 b_w1 VDD 0 sg13g2_inv_1
 xia_ww b_ww a_ww VDD 0 sg13g2_inv_1
 xib_ww WW b_ww VDD 0 sg13g2_inv_1
-vtr0 a_tr0 0 {vdd*trim_bit0}
+vtr0 a_tr0 0 pwl(0 0 {tvdd} 0 {tvdd+1u} {vdd*trim_bit0})
 xia_tr0 b_tr0 a_tr0 VDD 0 sg13g2_inv_1
 xib_tr0 TRIM0 b_tr0 VDD 0 sg13g2_inv_1
-vtr1 a_tr1 0 {vdd*trim_bit1}
+vtr1 a_tr1 0 pwl(0 0 {tvdd} 0 {tvdd+1u} {vdd*trim_bit1})
 xia_tr1 b_tr1 a_tr1 VDD 0 sg13g2_inv_1
 xib_tr1 TRIM1 b_tr1 VDD 0 sg13g2_inv_1
-vtr2 a_tr2 0 {vdd*trim_bit2}
+vtr2 a_tr2 0 pwl(0 0 {tvdd} 0 {tvdd+1u} {vdd*trim_bit2})
 xia_tr2 b_tr2 a_tr2 VDD 0 sg13g2_inv_1
 xib_tr2 TRIM2 b_tr2 VDD 0 sg13g2_inv_1
-vtr3 a_tr3 0 {vdd*trim_bit3}
+vtr3 a_tr3 0 pwl(0 0 {tvdd} 0 {tvdd+1u} {vdd*trim_bit3})
 xia_tr3 b_tr3 a_tr3 VDD 0 sg13g2_inv_1
 xib_tr3 TRIM3 b_tr3 VDD 0 sg13g2_inv_1
 
 * control logic co-simulated from its RTL behind kit buffers
-* d_cosim takes each vector most significant bit first.
+* d_cosim takes the ports in declared order (word lines, then the rest), each most significant bit first.
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_control_powerup.vvp"]
 .model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model dacq dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
@@ -75,11 +78,11 @@ aadc [ c3 c2 c1 c0 TRIM3 TRIM2 TRIM1 TRIM0 WW W1 W0 RE CA3 CA2 CA1 CA0 RA3 RA2 R
 + q_RA3 q_RA2 q_RA1 q_RA0 q_CLK] adc
 actl [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_WW q_W1 q_W0 q_RE q_CA3 q_CA2 q_CA1
 + q_CA0 q_RA3 q_RA2 q_RA1 q_RA0 q_CLK]
-+ [ e_FH e_FU e_FL e_DOUT e_trim_q3 e_trim_q2 e_trim_q1 e_trim_q0 e_wr_dis e_wr_weak e_wr1_on
++ [ e_wl_en15 e_wl_en14 e_wl_en13 e_wl_en12 e_wl_en11 e_wl_en10 e_wl_en9 e_wl_en8 e_wl_en7
++ e_wl_en6 e_wl_en5 e_wl_en4 e_wl_en3 e_wl_en2 e_wl_en1 e_wl_en0
++ e_FH e_FU e_FL e_DOUT e_trim_q3 e_trim_q2 e_trim_q1 e_trim_q0 e_wr_dis e_wr_weak e_wr1_on
 + e_wr0_on e_sense_en e_ret_en e_iso_en e_cs_en15 e_cs_en14 e_cs_en13 e_cs_en12 e_cs_en11 e_cs_en10
-+ e_cs_en9 e_cs_en8 e_cs_en7 e_cs_en6 e_cs_en5 e_cs_en4 e_cs_en3 e_cs_en2 e_cs_en1 e_cs_en0 e_wl_en15
-+ e_wl_en14 e_wl_en13 e_wl_en12 e_wl_en11 e_wl_en10 e_wl_en9 e_wl_en8 e_wl_en7 e_wl_en6 e_wl_en5
-+ e_wl_en4 e_wl_en3 e_wl_en2 e_wl_en1 e_wl_en0] control
++ e_cs_en9 e_cs_en8 e_cs_en7 e_cs_en6 e_cs_en5 e_cs_en4 e_cs_en3 e_cs_en2 e_cs_en1 e_cs_en0] control
 adacq [ e_wl_en0 e_wl_en1 e_wl_en2 e_wl_en3 e_wl_en4 e_wl_en5 e_wl_en6 e_wl_en7 e_wl_en8 e_wl_en9
 + e_wl_en10 e_wl_en11 e_wl_en12 e_wl_en13 e_wl_en14 e_wl_en15 e_cs_en0 e_cs_en1 e_cs_en2 e_cs_en3
 + e_cs_en4 e_cs_en5 e_cs_en6 e_cs_en7 e_cs_en8 e_cs_en9 e_cs_en10 e_cs_en11 e_cs_en12 e_cs_en13
@@ -157,16 +160,62 @@ xload_FH FH_b FH VDD 0 sg13g2_inv_1
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save i(vddh) v(bl0) v(xarr.xcell3.bottom) v(wl3)
+save i(vddh) v(vdd) v(bl0) v(sl0) v(xarr.xcell3.bottom) v(wl3) v(xcore.cs0) v(xcore.blc) v(xcore.slc)
++ @n.xcore.xwd.xms0.nsg13_hv_nmos[ids] @n.xcore.xwd.xms1.nsg13_hv_nmos[ids] @n.xarr.xcell3.n1[apfrac]
 tran 5n 4u
+rusage all
 
-* largest current through the addressed cell while the pins stay idle
-meas tran vcell max v(bl0,xarr.xcell3.bottom)
-meas tran vcellmin min v(bl0,xarr.xcell3.bottom)
-meas tran iddh max i(vddh)
-let cell_ua = max(abs(vcell), abs(vcellmin))/5000*1e6
+* name the driver and cell currents
+let driver = abs(@n.xcore.xwd.xms0.nsg13_hv_nmos[ids]) + abs(@n.xcore.xwd.xms1.nsg13_hv_nmos[ids])
+let junction = abs(v(bl0) - v(xarr.xcell3.bottom))
+let column_vddh = -i(vddh)
+let apfrac = @n.xarr.xcell3.n1[apfrac]
+
+* preset every measure so that a failed one shows
+let driver_max = 1e99
+let driver_settled = 1e99
+let junction_max = 1e99
+let junction_settled = 1e99
+let vddh_max = 1e99
+let wl3_end = 1e99
+let cs0_end = 1e99
+let apfrac_end = 1e99
+meas tran driver_max max driver
+meas tran driver_settled max driver from=3.2u to=4u
+meas tran junction_max max junction
+meas tran junction_settled max junction from=3.2u to=4u
+meas tran vddh_max max column_vddh from=3.2u to=4u
+meas tran wl3_end find v(wl3) at=4u
+meas tran cs0_end find v(xcore.cs0) at=4u
+meas tran apfrac_end find apfrac at=4u
+let bad = (driver_max gt 1e98) + (driver_settled gt 1e98) + (junction_max gt 1e98) + (junction_settled gt 1e98) + (vddh_max gt 1e98)
+let bad = bad + (wl3_end gt 1e98) + (cs0_end gt 1e98) + (apfrac_end gt 1e98)
+if bad gt 0
+  echo "powerup bench: a measure failed"
+  quit 1
+end
+
+* print the figures
+* The cell current is the junction voltage over RP, which bounds it from above in either state.
+let driver_ua = driver_max * 1e6
+let driver_settled_ua = driver_settled * 1e6
+let cell_ua = junction_max / 5e3 * 1e6
+let cell_settled_ua = junction_settled / 5e3 * 1e6
+let vddh_ua = vddh_max * 1e6
+let cell_state = apfrac_end gt 0.5
+echo "driver_ua = $&driver_ua"
+echo "driver_settled_ua = $&driver_settled_ua"
 echo "cell_ua = $&cell_ua"
-meas tran state find @n.xarr.xcell3.n1[apfrac] at=4u
-echo "cell_state = $&state"
+echo "cell_settled_ua = $&cell_settled_ua"
+echo "vddh_ua = $&vddh_ua"
+echo "cell_apfrac = $&apfrac_end"
+echo "cell_state = $&cell_state"
+echo "wl3_v = $&wl3_end"
+echo "cs0_v = $&cs0_end"
+
+* keep the waveforms for review
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.trace v(vdd) v(wl3) v(xcore.cs0) v(bl0) v(sl0) v(xcore.blc) v(xcore.slc) driver junction column_vddh apfrac
 .endc
 .end

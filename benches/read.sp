@@ -82,7 +82,7 @@ set num_threads=1
 save v(dout) v(fl) v(fu) v(fh) v(vdd) v(vddh) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9) v(wl10) v(wl12) i(vdd)
 + v(bl0) v(xarr.xcell0.bottom) v(xarr.xcell1.bottom) v(xarr.xcell10.bottom) v(xarr.xcell12.bottom)
 tran 1n 790n
-rusage totcputime
+rusage all
 
 * access: word line at half VDDH to the last output at half VDD
 let wl9h = v(wl9) - v(vddh)/2

@@ -24,7 +24,9 @@ means the covering run does not exist yet or misses its limit, and the item stan
        switches, access device and return are replicated in every reference leg and in the VCLAMP
        replica. The data leg carries a trim-switch dummy.
      - Threshold bisection, bench ``offset``, rows ``threshold_*`` at tt and fast (every trimmed
-       threshold within 2 percent of its reference). Status in the results table of the README.
+       threshold within 2 percent of its reference). At tt with code 8 and no mismatch the four
+       thresholds sit at -0.12, +0.12, +0.38 and +1.63 percent (schematic). The fast corner is in
+       the results table of the README.
    * - DR-2
      - The cell current slewed an offset-sized mirror gate line, so an H read after a U read
        decoded as 1 for about 10 ns at the slow corner.
@@ -41,9 +43,10 @@ means the covering run does not exist yet or misses its limit, and the item stan
      - high
      - Series resistance held to 0.4 kohm, clamps on the replica gate line, node capacitance with a
        MIM share, offset table in resistance.
-     - Bench ``offset``: ``rs_ohm`` from the settled read at tt (row ``series_resistance``, 362
-       ohm in the first CI sample), and the four offset rows, 40 samples at tt. The clamps are 20 um2, not the planned 150 um2, and
-       the comparator inputs 1 um2, so the offset rows are open.
+     - Bench ``offset``: ``rs_ohm`` from the settled read at tt (row ``series_resistance``, 362.6
+       ohm with no mismatch), and the four offset rows, 40 samples at tt in CI. The clamps are 20
+       um2, not the planned 150 um2, the comparator inputs 1 um2, and the 3 RAP comparator sees
+       0.14 mV per percent, so the offset rows are open.
    * - DR-4
      - After W1 into the H cell the bit line kept about 2 V into the next read.
      - high
@@ -58,29 +61,61 @@ means the covering run does not exist yet or misses its limit, and the item stan
      - One convention: current from BL to SL writes 0, W0 drives BL, W1 drives SL, reads flow from
        BL to SL.
      - Bench ``column`` at tt: DOUT of every cell after the checkerboard write (row
-       ``column_typical``), open because the bench runs past its CI limit. The read bench at tt
-       decodes a 0 and a 1 cell correctly. Repeated reads of the weak cell at slow are not run yet
-       (open).
+       ``column_typical``). The bench now runs to its end, but the flags that come back from the
+       co-simulated logic do not always follow the comparators (design note on co-simulation
+       events), so the row is open. The bench writes the comparator outputs and the cell states
+       beside the flags. Repeated reads of the weak cell at slow are not run yet (open).
    * - DR-6
      - Without a reset pin the enable flops come up as a write in one power-up of four, and the
        driver sends 50 uA into the addressed cell.
      - medium
      - Write current and sense legs are enabled only while the live pin is high as well as the
        register. Level shifters power up low.
-     - Bench ``write``, row ``write_idle`` (driver current with idle inputs). The power-up bench
-       with the flops forced to a write in both supply orders is not built (open). The word-line
-       driver follows VDDH up to about 1 V, and a VDDH ramp faster than 300 ns gives a glitch on
-       the word line (write-path notes).
+     - Bench ``powerup``: flops forced to a write of 1 at row 3, column 0, pins idle, CLK stopped,
+       IREF applied, VDD first and VDDH first (rows ``powerup_*`` at tt). Once both supplies are
+       up, the write driver carries under 1 nA and the cell under 1 nA, and the cell stays in P.
+       The forced word line and column switch rising together put a transient of up to 20 uA for
+       about 3 ns through the cell, the same gate-edge charge that every read sees. Bench
+       ``write``, row ``write_idle``, holds the driver's idle current at every corner. The
+       word-line driver follows VDDH up to about 1 V, and a VDDH ramp faster than 300 ns gives a
+       glitch on the word line (write-path notes).
    * - DR-7
      - The column bench was budgeted at 15 CPU minutes, against 19 to 43 minutes at the read
        bench's rate.
      - medium
      - CPU time measured per cycle; the column bench co-simulates column_control from its RTL
        behind kit buffers; the read bench keeps the transistor logic.
-     - CPU figures in the README: the synthesised logic costs about 66 CPU seconds a cycle, the
-       read bench about 3 CPU minutes a cycle with it, and the co-simulated column bench more than
-       50 CPU seconds a cycle (more than 82 CPU minutes for 97 cycles). Open: far above the
-       targets.
+     - The column and read benches print ``cycles``, ``run_s`` and ``run_s_per_cycle`` from the
+       ngspice run time. The co-simulated column bench took 2,829 s for 97 cycles at tt (29 s a
+       cycle), the read bench about 3 CPU minutes a cycle with the transistor logic, and the
+       offset bench about 500 s a sample. Open: the column bench is above its 25-minute target.
+   * - DR-10
+     - The co-simulated column bench stalled at its first clock edge and ran past 82 CPU minutes,
+       because d_cosim with Icarus stalls on an output port wider than 32 bits.
+     - high
+     - The wrapper's outputs are two ports of 16 and 31 bits. The RTL takes its pins straight from
+       the vector source, because a clock edge through an adc_bridge was lost in a rejected time
+       step.
+     - Bench ``column`` at tt runs to its end (2,829 s). Lost flag outputs of d_cosim keep
+       ``column_typical`` open (design note on co-simulation events).
+   * - DR-12
+     - BLC floated at -0.41 V while idle, and the power-up bench saw the forced word line share the
+       charge of floating bit and source lines through the cell.
+     - medium
+     - A line keeper holds BLC and SLC at VSS unless a read or write enables them, from a level
+       shifter that powers up in the idle state, and a column keeper holds every unselected
+       column's lines at VSS.
+     - Bench ``powerup`` at tt, both supply orders: cell current under 1 nA once both supplies
+       are up. BLC and SLC printed by the read bench are not built yet (open).
+   * - DR-13
+     - The bisection ran 4 steps inside plus or minus 8 percent and reported the bracket for a
+       threshold that never left it, and it read the comparators before they had decided.
+     - medium
+     - Six steps (0.25 percent), a read of any bracket edge that never moved, no figure for a
+       threshold outside its bracket or for any failed, unsettled or out-of-order read, and the
+       outputs read 11.9 ns after the start, before the sense window closes.
+     - Bench ``offset`` at tt (no mismatch and 40 samples in CI). The clamp and comparator sizes
+       are still below the plan (open).
    * - R2-1
      - Pins that change just after the rising edge cut a read off when the live pin falls, and
        shorten a two-cycle write, so the discharge half cycle is lost.

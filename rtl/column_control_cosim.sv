@@ -3,9 +3,12 @@
 `timescale 1ns / 1ps
 
 // Flat vectors, because d_cosim maps its ports bit by bit
+// Keep every output port at 32 bits or fewer. d_cosim with Icarus stalls when a
+// wider port has many bits changing at once, as the 47 enables do at a clock edge.
 module column_control_cosim (
     input  logic [20:0] pins,
-    output logic [46:0] drive
+    output logic [15:0] lines,
+    output logic [30:0] drive
 );
 
   column_control control (
@@ -18,20 +21,20 @@ module column_control_cosim (
       .ww       (pins[12]),
       .trim     (pins[16:13]),
       .cmp      (pins[20:17]),
-      .wl_en    (drive[15:0]),
-      .cs_en    (drive[31:16]),
-      .iso_en   (drive[32]),
-      .ret_en   (drive[33]),
-      .sense_en (drive[34]),
-      .wr0_on   (drive[35]),
-      .wr1_on   (drive[36]),
-      .wr_weak  (drive[37]),
-      .wr_dis   (drive[38]),
-      .trim_q   (drive[42:39]),
-      .dout     (drive[43]),
-      .fl       (drive[44]),
-      .fu       (drive[45]),
-      .fh       (drive[46])
+      .wl_en    (lines),
+      .cs_en    (drive[15:0]),
+      .iso_en   (drive[16]),
+      .ret_en   (drive[17]),
+      .sense_en (drive[18]),
+      .wr0_on   (drive[19]),
+      .wr1_on   (drive[20]),
+      .wr_weak  (drive[21]),
+      .wr_dis   (drive[22]),
+      .trim_q   (drive[26:23]),
+      .dout     (drive[27]),
+      .fl       (drive[28]),
+      .fu       (drive[29]),
+      .fh       (drive[30])
   );
 
   // Start the flops idle, because the simulator has no power-up state of its own

@@ -59,6 +59,24 @@ xcs13 BL13 SL13 blc slc cs13 VSS col_select
 xcs14 BL14 SL14 blc slc cs14 VSS col_select
 xcs15 BL15 SL15 blc slc cs15 VSS col_select
 
+* hold every unselected column's lines at VSS
+xck0 BL0 SL0 cs0 VDDH VSS col_keeper
+xck1 BL1 SL1 cs1 VDDH VSS col_keeper
+xck2 BL2 SL2 cs2 VDDH VSS col_keeper
+xck3 BL3 SL3 cs3 VDDH VSS col_keeper
+xck4 BL4 SL4 cs4 VDDH VSS col_keeper
+xck5 BL5 SL5 cs5 VDDH VSS col_keeper
+xck6 BL6 SL6 cs6 VDDH VSS col_keeper
+xck7 BL7 SL7 cs7 VDDH VSS col_keeper
+xck8 BL8 SL8 cs8 VDDH VSS col_keeper
+xck9 BL9 SL9 cs9 VDDH VSS col_keeper
+xck10 BL10 SL10 cs10 VDDH VSS col_keeper
+xck11 BL11 SL11 cs11 VDDH VSS col_keeper
+xck12 BL12 SL12 cs12 VDDH VSS col_keeper
+xck13 BL13 SL13 cs13 VDDH VSS col_keeper
+xck14 BL14 SL14 cs14 VDDH VSS col_keeper
+xck15 BL15 SL15 cs15 VDDH VSS col_keeper
+
 * read return and sense core
 xret slc ret rets read_return
 xsense blc rets ret sense_en ret_en trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 IREF VDD VDDH VSS
@@ -66,4 +84,7 @@ xsense blc rets ret sense_en ret_en trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 
 
 * write driver
 xwd blc slc IREF wr0_on wr1_on wr_weak wr_dis VDD VDDH VSS write_driver
+
+* hold BLC and SLC at VSS unless a read or a write drives them
+xkeep sense_en wr0_on wr1_on blc slc VDD VDDH VSS line_keeper
 .ends

@@ -6,7 +6,6 @@
 * ISO follows the live-gated read so that idle pins keep every leg off the bit line
 xdiso sense_en iso VDD VDDH VSS wl_driver
 xdret ret_en RET VDD VDDH VSS wl_driver
-xdrwl ret_en rwl VDD VDDH VSS wl_driver
 
 
 * bias and strobe
@@ -19,7 +18,7 @@ xleg0 sn0 bx0 vbp vbpc vclamp vpre pre preb bld iso VDD VSS sense_leg
 xleg1 sn1 bx1 vbp vbpc vclamp vpre pre preb bld iso VDD VSS sense_leg
 xleg2 sn2 bx2 vbp vbpc vclamp vpre pre preb bld iso VDD VSS sense_leg
 xleg3 sn3 bx3 vbp vbpc vclamp vpre pre preb bld iso VDD VSS sense_leg
-xref bx0 bx1 bx2 bx3 rwl trim_q0 trim_q1 trim_q2 trim_q3 rets VDD VDDH VSS ref_column
+xref bx0 bx1 bx2 bx3 trim_q0 trim_q1 trim_q2 trim_q3 rets VDD VDDH VSS ref_column
 
 * comparators
 xcmp0 snd sn0 smp stb c0 VDD VSS strongarm

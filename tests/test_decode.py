@@ -24,8 +24,11 @@ class DecodeTest(unittest.TestCase):
         self.addCleanup(os.unlink, handle.name)
         return handle.name
 
-    def run_decode(self, trace_text, expect_text):
-        return decode.main(["t", "--trace", self.write(trace_text), "--expect", self.write(expect_text)])
+    def run_decode(self, trace_text, expect_text, vectors_text=None, log_text=None):
+        vectors_text = vectors_text or "* v\n0 0s 0s\n1e-8 1s 0s\n2e-8 0s 0s\n3e-8 1s 0s\n"
+        log_text = log_text or "Total elapsed time (seconds) = 12.5 \n"
+        return decode.main(["t", "--trace", self.write(trace_text), "--expect", self.write(expect_text),
+                            "--vectors", self.write(vectors_text), "--log", self.write(log_text)])
 
     def test_known_states(self):
         # H from 0 to 10 ns, then L, sampled inside each
@@ -55,6 +58,24 @@ class DecodeTest(unittest.TestCase):
         results = decode.decode(decode.read_trace(self.write(trace(rows))),
                                 decode.read_expect(self.write("5e-9 0 0 a\n")))
         self.assertIsNone(results[0][3])
+
+    def test_cycles_and_run_time(self):
+        # two rising edges and a known rusage line, and a falling edge that must not count
+        vectors = self.write("* v\n0 0s 1s\n1e-8 1s 0s\n2e-8 0s 1s\n3e-8 1s 1s\n")
+        self.assertEqual(decode.count_cycles(vectors), 2)
+        self.assertEqual(decode.run_seconds(self.write("x\nTotal elapsed time (seconds) = 12.5 \n")), 12.5)
+
+    def test_missing_run_time_fails(self):
+        rows = trace([[0, 0, 0, 0, 0, 1.2], [10e-9, 0, 0, 0, 0, 1.2]])
+        self.assertEqual(self.run_decode(rows, "5e-9 0 0 a\n"), 0)
+        self.assertNotEqual(self.run_decode(rows, "5e-9 0 0 a\n", log_text="no rusage\n"), 0)
+        self.assertNotEqual(self.run_decode(rows, "5e-9 0 0 a\n",
+                                            log_text="Total elapsed time (seconds) = x\n"), 0)
+
+    def test_vectors_without_clock_fail(self):
+        rows = trace([[0, 0, 0, 0, 0, 1.2], [10e-9, 0, 0, 0, 0, 1.2]])
+        self.assertNotEqual(self.run_decode(rows, "5e-9 0 0 a\n", vectors_text="0 0s 0s\n"), 0)
+        self.assertNotEqual(self.run_decode(rows, "5e-9 0 0 a\n", vectors_text="0 2 0s\n"), 0)
 
     def test_missing_trace_fails(self):
         self.assertNotEqual(decode.main(["t", "--trace", "/nonexistent/trace",

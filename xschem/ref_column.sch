@@ -9,7 +9,6 @@ C {iopin.sym} 0 -180 0 0 {name=p1 lab=BX0}
 C {iopin.sym} 140 -180 0 0 {name=p2 lab=BX1}
 C {iopin.sym} 280 -180 0 0 {name=p3 lab=BX2}
 C {iopin.sym} 420 -180 0 0 {name=p4 lab=BX3}
-C {ipin.sym} 560 -180 0 0 {name=p5 lab=RWL}
 C {ipin.sym} 700 -180 0 0 {name=p6 lab=T0}
 C {ipin.sym} 840 -180 0 0 {name=p7 lab=T1}
 C {ipin.sym} 980 -180 0 0 {name=p8 lab=T2}
@@ -66,24 +65,30 @@ C {lab_pin.sym} -20 660 0 0 {name=l34 lab=VDDH}
 C {lab_pin.sym} 20 690 0 1 {name=l35 lab=rbl0}
 C {lab_pin.sym} 20 660 0 1 {name=l36 lab=VSS}
 T {replica column switch} 40 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 660 0 0 {name=CBX0 model=cap_cmim w=13.7u l=13.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 660 0 0 {name=CBX0 model=cap_cmim w=8.09u l=8.09u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 630 0 1 {name=l37 lab=BX0}
 C {lab_pin.sym} 300 690 0 1 {name=l38 lab=VSS}
-T {285 fF: the column switches, the write driver and the array on the data bit line} 340 700 0 0 0.2 0.2 {}
+T {rest of the 392 fF of the data bit line at 40 mV (tt), after the switch replica} 340 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 660 0 0 {name=MLC0 w=24u l=0.45u ng=4 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 630 0 1 {name=l221 lab=BX0}
+C {lab_pin.sym} 1780 660 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 1820 690 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 1820 660 0 1 {name=l224 lab=VSS}
+T {drains of the fifteen unselected column switches, so the replica follows the junctions of the data bit line} 1840 700 0 0 0.2 0.2 {}
 C {capa.sym} 600 660 0 0 {name=CWB0 value=20f m=1}
 C {lab_pin.sym} 600 630 0 1 {name=l39 lab=rbl0}
 C {lab_pin.sym} 600 690 0 1 {name=l40 lab=VSS}
 T {estimated wire load of the bit line and the unselected cells} 640 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 660 0 0 {name=RB0 w=6u l=49.99u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 630 0 1 {name=l41 lab=rbl0}
-C {lab_pin.sym} 900 690 0 1 {name=l42 lab=ra0}
-T {0.88 of the reference} 940 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 690 0 1 {name=l42 lab=g00}
+T {0.88 of the reference, trim chain below} 940 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 660 0 0 {name=MAC0 w=12u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 1 {name=l43 lab=ra0}
-C {lab_pin.sym} 1180 660 0 0 {name=l44 lab=RWL}
+C {lab_pin.sym} 1180 660 0 0 {name=l44 lab=VDDH}
 C {lab_pin.sym} 1220 690 0 1 {name=l45 lab=rc0}
 C {lab_pin.sym} 1220 660 0 1 {name=l46 lab=VSS}
-T {replica access device} 1240 700 0 0 0.2 0.2 {}
+T {replica access device, held on} 1240 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 660 0 0 {name=MSL0 w=24u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 1 {name=l47 lab=rc0}
 C {lab_pin.sym} 1480 660 0 0 {name=l48 lab=VDDH}
@@ -93,7 +98,7 @@ T {replica column switch} 1540 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 860 0 0 {name=MRT0 w=36u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l51 lab=rd0}
 C {lab_pin.sym} -20 860 0 0 {name=l52 lab=VDDH}
-C {lab_pin.sym} 20 890 0 1 {name=l53 lab=g00}
+C {lab_pin.sym} 20 890 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 20 860 0 1 {name=l54 lab=VSS}
 T {replica read return} 40 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 860 0 0 {name=RT00 w=6u l=0.597u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -128,12 +133,12 @@ C {lab_pin.sym} 20 1060 0 1 {name=l72 lab=VSS}
 T {bypass, on when the bit is 0} 40 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1060 0 0 {name=RT03 w=6u l=6.66u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1030 0 1 {name=l73 lab=g03}
-C {lab_pin.sym} 300 1090 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 300 1090 0 1 {name=l74 lab=ra0}
 T {12 % step} 340 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1060 0 0 {name=MT03 w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1030 0 1 {name=l75 lab=g03}
 C {lab_pin.sym} 580 1060 0 0 {name=l76 lab=tb3}
-C {lab_pin.sym} 620 1090 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} 620 1090 0 1 {name=l77 lab=ra0}
 C {lab_pin.sym} 620 1060 0 1 {name=l78 lab=VSS}
 T {bypass, on when the bit is 0} 640 1100 0 0 0.2 0.2 {}
 T {Reference t1, 6.5 kohm} -60 1330 0 0 0.4 0.4 {}
@@ -143,24 +148,30 @@ C {lab_pin.sym} -20 1420 0 0 {name=l80 lab=VDDH}
 C {lab_pin.sym} 20 1450 0 1 {name=l81 lab=rbl1}
 C {lab_pin.sym} 20 1420 0 1 {name=l82 lab=VSS}
 T {replica column switch} 40 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1420 0 0 {name=CBX1 model=cap_cmim w=13.7u l=13.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1420 0 0 {name=CBX1 model=cap_cmim w=8.625u l=8.625u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1390 0 1 {name=l83 lab=BX1}
 C {lab_pin.sym} 300 1450 0 1 {name=l84 lab=VSS}
-T {285 fF: the column switches, the write driver and the array on the data bit line} 340 1460 0 0 0.2 0.2 {}
+T {rest of the 392 fF of the data bit line at 40 mV (tt), after the switch replica} 340 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1420 0 0 {name=MLC1 w=24u l=0.45u ng=4 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1390 0 1 {name=l225 lab=BX1}
+C {lab_pin.sym} 1780 1420 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 1820 1450 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 1820 1420 0 1 {name=l228 lab=VSS}
+T {drains of the fifteen unselected column switches, so the replica follows the junctions of the data bit line} 1840 1460 0 0 0.2 0.2 {}
 C {capa.sym} 600 1420 0 0 {name=CWB1 value=20f m=1}
 C {lab_pin.sym} 600 1390 0 1 {name=l85 lab=rbl1}
 C {lab_pin.sym} 600 1450 0 1 {name=l86 lab=VSS}
 T {estimated wire load of the bit line and the unselected cells} 640 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1420 0 0 {name=RB1 w=2u l=43.87u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1390 0 1 {name=l87 lab=rbl1}
-C {lab_pin.sym} 900 1450 0 1 {name=l88 lab=ra1}
-T {0.88 of the reference} 940 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1450 0 1 {name=l88 lab=g10}
+T {0.88 of the reference, trim chain below} 940 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1420 0 0 {name=MAC1 w=12u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1390 0 1 {name=l89 lab=ra1}
-C {lab_pin.sym} 1180 1420 0 0 {name=l90 lab=RWL}
+C {lab_pin.sym} 1180 1420 0 0 {name=l90 lab=VDDH}
 C {lab_pin.sym} 1220 1450 0 1 {name=l91 lab=rc1}
 C {lab_pin.sym} 1220 1420 0 1 {name=l92 lab=VSS}
-T {replica access device} 1240 1460 0 0 0.2 0.2 {}
+T {replica access device, held on} 1240 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1420 0 0 {name=MSL1 w=24u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1390 0 1 {name=l93 lab=rc1}
 C {lab_pin.sym} 1480 1420 0 0 {name=l94 lab=VDDH}
@@ -170,7 +181,7 @@ T {replica column switch} 1540 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1620 0 0 {name=MRT1 w=36u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l97 lab=rd1}
 C {lab_pin.sym} -20 1620 0 0 {name=l98 lab=VDDH}
-C {lab_pin.sym} 20 1650 0 1 {name=l99 lab=g10}
+C {lab_pin.sym} 20 1650 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 1620 0 1 {name=l100 lab=VSS}
 T {replica read return} 40 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1620 0 0 {name=RT10 w=2u l=0.482u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -205,12 +216,12 @@ C {lab_pin.sym} 20 1820 0 1 {name=l118 lab=VSS}
 T {bypass, on when the bit is 0} 40 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1820 0 0 {name=RT13 w=2u l=5.749u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1790 0 1 {name=l119 lab=g13}
-C {lab_pin.sym} 300 1850 0 1 {name=l120 lab=VSS}
+C {lab_pin.sym} 300 1850 0 1 {name=l120 lab=ra1}
 T {12 % step} 340 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1820 0 0 {name=MT13 w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1790 0 1 {name=l121 lab=g13}
 C {lab_pin.sym} 580 1820 0 0 {name=l122 lab=tb3}
-C {lab_pin.sym} 620 1850 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 620 1850 0 1 {name=l123 lab=ra1}
 C {lab_pin.sym} 620 1820 0 1 {name=l124 lab=VSS}
 T {bypass, on when the bit is 0} 640 1860 0 0 0.2 0.2 {}
 T {Reference t2, 8.0 kohm} -60 2090 0 0 0.4 0.4 {}
@@ -220,24 +231,30 @@ C {lab_pin.sym} -20 2180 0 0 {name=l126 lab=VDDH}
 C {lab_pin.sym} 20 2210 0 1 {name=l127 lab=rbl2}
 C {lab_pin.sym} 20 2180 0 1 {name=l128 lab=VSS}
 T {replica column switch} 40 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2180 0 0 {name=CBX2 model=cap_cmim w=13.7u l=13.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 2180 0 0 {name=CBX2 model=cap_cmim w=8.59u l=8.59u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2150 0 1 {name=l129 lab=BX2}
 C {lab_pin.sym} 300 2210 0 1 {name=l130 lab=VSS}
-T {285 fF: the column switches, the write driver and the array on the data bit line} 340 2220 0 0 0.2 0.2 {}
+T {rest of the 392 fF of the data bit line at 40 mV (tt), after the switch replica} 340 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2180 0 0 {name=MLC2 w=24u l=0.45u ng=4 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2150 0 1 {name=l229 lab=BX2}
+C {lab_pin.sym} 1780 2180 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 1820 2210 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 1820 2180 0 1 {name=l232 lab=VSS}
+T {drains of the fifteen unselected column switches, so the replica follows the junctions of the data bit line} 1840 2220 0 0 0.2 0.2 {}
 C {capa.sym} 600 2180 0 0 {name=CWB2 value=20f m=1}
 C {lab_pin.sym} 600 2150 0 1 {name=l131 lab=rbl2}
 C {lab_pin.sym} 600 2210 0 1 {name=l132 lab=VSS}
 T {estimated wire load of the bit line and the unselected cells} 640 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 2180 0 0 {name=RB2 w=2u l=54.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2150 0 1 {name=l133 lab=rbl2}
-C {lab_pin.sym} 900 2210 0 1 {name=l134 lab=ra2}
-T {0.88 of the reference} 940 2220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2210 0 1 {name=l134 lab=g20}
+T {0.88 of the reference, trim chain below} 940 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2180 0 0 {name=MAC2 w=12u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2150 0 1 {name=l135 lab=ra2}
-C {lab_pin.sym} 1180 2180 0 0 {name=l136 lab=RWL}
+C {lab_pin.sym} 1180 2180 0 0 {name=l136 lab=VDDH}
 C {lab_pin.sym} 1220 2210 0 1 {name=l137 lab=rc2}
 C {lab_pin.sym} 1220 2180 0 1 {name=l138 lab=VSS}
-T {replica access device} 1240 2220 0 0 0.2 0.2 {}
+T {replica access device, held on} 1240 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2180 0 0 {name=MSL2 w=24u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2150 0 1 {name=l139 lab=rc2}
 C {lab_pin.sym} 1480 2180 0 0 {name=l140 lab=VDDH}
@@ -247,7 +264,7 @@ T {replica column switch} 1540 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2380 0 0 {name=MRT2 w=36u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2350 0 1 {name=l143 lab=rd2}
 C {lab_pin.sym} -20 2380 0 0 {name=l144 lab=VDDH}
-C {lab_pin.sym} 20 2410 0 1 {name=l145 lab=g20}
+C {lab_pin.sym} 20 2410 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 20 2380 0 1 {name=l146 lab=VSS}
 T {replica read return} 40 2420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 2380 0 0 {name=RT20 w=2u l=0.656u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -282,12 +299,12 @@ C {lab_pin.sym} 20 2580 0 1 {name=l164 lab=VSS}
 T {bypass, on when the bit is 0} 40 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 2580 0 0 {name=RT23 w=2u l=7.137u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 2550 0 1 {name=l165 lab=g23}
-C {lab_pin.sym} 300 2610 0 1 {name=l166 lab=VSS}
+C {lab_pin.sym} 300 2610 0 1 {name=l166 lab=ra2}
 T {12 % step} 340 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2580 0 0 {name=MT23 w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2550 0 1 {name=l167 lab=g23}
 C {lab_pin.sym} 580 2580 0 0 {name=l168 lab=tb3}
-C {lab_pin.sym} 620 2610 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} 620 2610 0 1 {name=l169 lab=ra2}
 C {lab_pin.sym} 620 2580 0 1 {name=l170 lab=VSS}
 T {bypass, on when the bit is 0} 640 2620 0 0 0.2 0.2 {}
 T {Reference t3, 29.7 kohm} -60 2850 0 0 0.4 0.4 {}
@@ -297,24 +314,30 @@ C {lab_pin.sym} -20 2940 0 0 {name=l172 lab=VDDH}
 C {lab_pin.sym} 20 2970 0 1 {name=l173 lab=rbl3}
 C {lab_pin.sym} 20 2940 0 1 {name=l174 lab=VSS}
 T {replica column switch} 40 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2940 0 0 {name=CBX3 model=cap_cmim w=13.7u l=13.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 2940 0 0 {name=CBX3 model=cap_cmim w=8.71u l=8.71u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2910 0 1 {name=l175 lab=BX3}
 C {lab_pin.sym} 300 2970 0 1 {name=l176 lab=VSS}
-T {285 fF: the column switches, the write driver and the array on the data bit line} 340 2980 0 0 0.2 0.2 {}
+T {rest of the 392 fF of the data bit line at 40 mV (tt), after the switch replica} 340 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2940 0 0 {name=MLC3 w=24u l=0.45u ng=4 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2910 0 1 {name=l233 lab=BX3}
+C {lab_pin.sym} 1780 2940 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 1820 2970 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 1820 2940 0 1 {name=l236 lab=VSS}
+T {drains of the fifteen unselected column switches, so the replica follows the junctions of the data bit line} 1840 2980 0 0 0.2 0.2 {}
 C {capa.sym} 600 2940 0 0 {name=CWB3 value=20f m=1}
 C {lab_pin.sym} 600 2910 0 1 {name=l177 lab=rbl3}
 C {lab_pin.sym} 600 2970 0 1 {name=l178 lab=VSS}
 T {estimated wire load of the bit line and the unselected cells} 640 2980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 2940 0 0 {name=RB3 w=1u l=100.87u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2910 0 1 {name=l179 lab=rbl3}
-C {lab_pin.sym} 900 2970 0 1 {name=l180 lab=ra3}
-T {0.88 of the reference} 940 2980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2970 0 1 {name=l180 lab=g30}
+T {0.88 of the reference, trim chain below} 940 2980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2940 0 0 {name=MAC3 w=12u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2910 0 1 {name=l181 lab=ra3}
-C {lab_pin.sym} 1180 2940 0 0 {name=l182 lab=RWL}
+C {lab_pin.sym} 1180 2940 0 0 {name=l182 lab=VDDH}
 C {lab_pin.sym} 1220 2970 0 1 {name=l183 lab=rc3}
 C {lab_pin.sym} 1220 2940 0 1 {name=l184 lab=VSS}
-T {replica access device} 1240 2980 0 0 0.2 0.2 {}
+T {replica access device, held on} 1240 2980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2940 0 0 {name=MSL3 w=24u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2910 0 1 {name=l185 lab=rc3}
 C {lab_pin.sym} 1480 2940 0 0 {name=l186 lab=VDDH}
@@ -324,7 +347,7 @@ T {replica column switch} 1540 2980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3140 0 0 {name=MRT3 w=36u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3110 0 1 {name=l189 lab=rd3}
 C {lab_pin.sym} -20 3140 0 0 {name=l190 lab=VDDH}
-C {lab_pin.sym} 20 3170 0 1 {name=l191 lab=g30}
+C {lab_pin.sym} 20 3170 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 20 3140 0 1 {name=l192 lab=VSS}
 T {replica read return} 40 3180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 3140 0 0 {name=RT30 w=1u l=1.453u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -359,12 +382,12 @@ C {lab_pin.sym} 20 3340 0 1 {name=l210 lab=VSS}
 T {bypass, on when the bit is 0} 40 3380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 3340 0 0 {name=RT33 w=1u l=13.52u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 3310 0 1 {name=l211 lab=g33}
-C {lab_pin.sym} 300 3370 0 1 {name=l212 lab=VSS}
+C {lab_pin.sym} 300 3370 0 1 {name=l212 lab=ra3}
 T {12 % step} 340 3380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3340 0 0 {name=MT33 w=10u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3310 0 1 {name=l213 lab=g33}
 C {lab_pin.sym} 580 3340 0 0 {name=l214 lab=tb3}
-C {lab_pin.sym} 620 3370 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 620 3370 0 1 {name=l215 lab=ra3}
 C {lab_pin.sym} 620 3340 0 1 {name=l216 lab=VSS}
 T {bypass, on when the bit is 0} 640 3380 0 0 0.2 0.2 {}
 T {Trim switch dummy of the data leg} -60 3610 0 0 0.4 0.4 {}

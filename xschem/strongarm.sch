@@ -150,6 +150,12 @@ C {lab_pin.sym} 1220 1550 0 1 {name=l99 lab=ob}
 C {lab_pin.sym} 1180 1580 0 0 {name=l100 lab=stbb}
 C {lab_pin.sym} 1220 1610 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 1220 1580 0 1 {name=l102 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1580 0 0 {name=MRT w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1550 0 1 {name=l159 lab=t}
+C {lab_pin.sym} 1480 1580 0 0 {name=l160 lab=stbb}
+C {lab_pin.sym} 1520 1610 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 1520 1580 0 1 {name=l162 lab=VSS}
+T {holds the tail at ground between strobes, so input and dummy gates load the nodes alike} 1540 1620 0 0 0.2 0.2 {}
 T {Output buffers, equal loads on both latch outputs} -60 1850 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1940 0 0 {name=MBAP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1910 0 1 {name=l103 lab=VDD}

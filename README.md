@@ -29,32 +29,32 @@ so a cell that a single-reference read would pass as a valid bit is flagged inst
 ## Results
 
 Every figure below names its bench and corner. All figures come from the schematic netlists; no
-layout is drawn yet, and no figure comes from the model. The runs are `signoff run
-signoff/unasense.toml` in CI, except where a row says otherwise.
+layout is drawn yet, and no figure comes from the model. Each comes from a `signoff sim` run of the
+named bench, except where the row names the CI run.
 
-| Row | Limit | Figure | Corner | Run | Status |
+| Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| column_typical: misclassified reads | 0 | not shown: the bench ran past 82 minutes | tt | bench column | open |
-| classification: misclassified reads | 0 at every corner | see pending | all | bench column | open |
-| read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 12 at tt, 2 of 12 at fast | tt, fast | bench read | open at fast |
-| read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.140 V (0.137 V at tt) | fast | bench read | open |
-| read.idd_ua: VDD current, continuous read | 300 uA at tt | 354 uA | tt | bench read | open |
-| read.access_ns | 6 ns at slow | not measured yet | slow | bench read | open |
-| write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | every corner, 5 and 10 kohm | bench write | met |
-| write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | every corner, 5 and 10 kohm | bench write | met |
-| trimmed thresholds (code 8, no mismatch) | 2 % | -1.4, +2.7, +3.0, over +4.8 % | tt | bench offset | open |
-| series resistance of the data path | 400 ohm at tt | about 335 ohm | tt | bench offset | see CI |
-| offset sigma at each threshold | 2 % over 40 samples | see CI | tt | bench offset | open |
+| column_typical: misclassified reads | 0 | 22 of 32 (17 of 32 at the comparators), every write landed | tt | column | open |
+| classification: misclassified reads | 0 at every corner | not run at the other corners outside CI | all | column | open |
+| read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 12 at tt, 2 of 12 at fast (last CI run, before the reference column changes) | tt, fast | read | open |
+| read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.140 V (0.137 V at tt), last CI run | fast | read | open |
+| read.idd_ua: VDD current, continuous read | 300 uA at tt | 354 uA, last CI run | tt | read | open |
+| read.access_ns | 6 ns at slow | no figure, the run passed its time limit | slow | read | open |
+| write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | every corner, 5 and 10 kohm | write | met |
+| write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | every corner, 5 and 10 kohm | write | met |
+| trimmed thresholds, no mismatch | 2 % | -0.12, +0.12, +0.38, +1.63 % (code 8) | tt | offset | met at tt |
+| series resistance of the data path | 400 ohm at tt | 362.6 ohm | tt | offset | met |
+| offset sigma at each threshold | 2 % over 40 samples | in the CI run | tt | offset | open |
+| power-up with the flops forced to a write, both supply orders | cell and driver current 0.5 and 0.1 uA, cell unchanged | under 1 nA in the cell and the driver once both supplies are up, cell stays P | tt | powerup | met |
 | model, BIST and flow rows | | not built | | | open |
 
-The write figures come from `signoff sim` runs of bench write at each corner while the write path was
-designed; the thresholds from a `signoff sim` run of bench offset at tt with code 8; the read figures
-from the CI run of the read bench (the access measure of that run failed and was mended afterwards).
-The column bench ran for more than 82 CPU minutes at every corner in CI, eight runs side by side,
-with the control logic co-simulated from its RTL, so its 97 cycles cost more than 50 CPU seconds
-each. The read bench took about 43 CPU minutes at tt for 14 cycles with the logic on transistors,
-about 3 minutes a cycle. The synthesised logic alone costs about 66 CPU seconds a cycle. Both
-benches stand far above their CPU targets, and `signoff/pending` says which rows this holds open.
+The write figures come from runs of bench write at each corner while the write path was designed.
+The read figures come from the CI run before the reference column, the comparator tail and the line
+keepers changed, and have not been rerun since. The column bench co-simulates column_control from
+its RTL and runs 97 cycles at tt in 2,829 s (29 s a cycle). The read bench keeps the logic on
+transistors and takes about 3 CPU minutes a cycle. The offset bench takes about 500 s a sample.
+The column and read benches print their cycle count and run time as `cycles`, `run_s` and
+`run_s_per_cycle`.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 

@@ -33,6 +33,18 @@ A write holds W0 or W1 for two cycles. The driver sends 50 uA (26 uA with WW) fr
 and from SL to BL for W1 for three half cycles, then holds both lines at VSS for the last half cycle
 with the word line still on.
 
+## Idle and power-up
+
+While no read or write is enabled, a keeper holds the common lines BLC and SLC at VSS, and every
+column whose select is low has its bit and source lines held at VSS as well. Both keepers take
+their gates from the VDDH domain and are on while VDD is still down, so the lines are held from
+power-up in either supply order. The word lines and column switches follow their registers, but
+the write current and the sense enable also need the live pin (W0, W1 or RE), so registers that
+power up in a write state drive no current. With the flops forced to a write of 1 at row 3 and
+every pin idle, the addressed cell and the write driver carry under 1 nA once both supplies are up
+(bench powerup, tt, schematic, both supply orders), and the cell keeps its state. The supplies
+must ramp no faster than 1 us.
+
 ## References and trim
 
 | Threshold | Reference | Built from |
