@@ -64,7 +64,8 @@ means the covering run does not exist yet or misses its limit, and the item stan
        ``column_typical``). The bench now runs to its end, but the flags that come back from the
        co-simulated logic do not always follow the comparators (design note on co-simulation
        events), so the row is open. The bench writes the comparator outputs and the cell states
-       beside the flags. Repeated reads of the weak cell at slow are not run yet (open).
+       beside the flags: every write of the checkerboard and the weak write landed. The same bench
+       with the logic on XSPICE digital gates read all 32 cells correctly at tt. Repeated reads of the weak cell at slow are not run yet (open).
    * - DR-6
      - Without a reset pin the enable flops come up as a write in one power-up of four, and the
        driver sends 50 uA into the addressed cell.

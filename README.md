@@ -54,7 +54,10 @@ keepers changed, and have not been rerun since. The column bench co-simulates co
 its RTL and runs 97 cycles at tt in 2,829 s (29 s a cycle). The read bench keeps the logic on
 transistors and takes about 3 CPU minutes a cycle. The offset bench takes about 500 s a sample.
 The column and read benches print their cycle count and run time as `cycles`, `run_s` and
-`run_s_per_cycle`.
+`run_s_per_cycle`. In the committed column bench d_cosim drops some of the outputs of the
+co-simulated logic. A run of the same bench with column_control's synthesised netlist on XSPICE
+digital gates instead read all 32 cells correctly at tt (3,619 s), but that bench is not in the
+project yet, so column_typical stays open.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 

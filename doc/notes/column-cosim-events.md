@@ -33,6 +33,9 @@ the RTL held the previous read's state in three of the seven reads. Row 3, read 
 gave 0001 at the comparators; that run did not record the cell state. The column bench therefore writes the comparator outputs and the state of every
 switching cell to compare.trace and cells.trace beside its decoded flags.
 
-The fix that remains is to take d_cosim out of the column bench: the synthesised netlist of
-column_control mapped onto XSPICE digital gates, whose events ngspice backs up with the analog step,
-or the transistor netlist for the decode alone.
+The fix that remains is to take d_cosim out of the column bench. The same digital-only deck with
+column_control's synthesised netlist mapped onto XSPICE digital gates (d_and, d_nand, d_or, d_nor,
+d_inverter, d_buffer, d_dff, d_dlatch and d_pullup, inverted pins marked with ~, 20 ps delays,
+every flop and latch starting at 0) gives every flag and every sense enable on its edge, and the
+whole column bench built that way reads all 32 cells correctly at tt. The committed bench does not
+use it yet.
