@@ -48,9 +48,11 @@ named bench, except where the row names the CI run.
 | power-up with the flops forced to a write, both supply orders | cell and driver current 0.5 and 0.1 uA, cell unchanged | under 1 nA in the cell and the driver once both supplies are up, cell stays P | tt | powerup | met |
 | model, BIST and flow rows | | not built | | | open |
 
-The write figures come from runs of bench write at each corner while the write path was designed.
-The read figures come from the CI run before the reference column, the comparator tail and the line
-keepers changed, and have not been rerun since. The column bench co-simulates column_control from
+The write figures come from runs of bench write at each corner while the write path was designed,
+and the CI run gave the same range. The read figures come from the CI run before the reference
+column, the comparator tail and the line keepers changed. With the logic on transistors the read
+bench has not finished within its CI limit since, at any corner, so it has no newer figure. A whole
+CI run on 8 cores took 6,493 s. The column bench co-simulates column_control from
 its RTL and runs 97 cycles at tt in 2,829 s (29 s a cycle). The read bench keeps the logic on
 transistors and takes about 3 CPU minutes a cycle. The offset bench takes about 500 s a sample.
 The column and read benches print their cycle count and run time as `cycles`, `run_s` and
