@@ -25,7 +25,9 @@ means the covering run does not exist yet or misses its limit, and the item stan
        replica. The data leg carries a trim-switch dummy.
      - Threshold bisection, bench ``offset``, rows ``threshold_*`` at tt and fast (every trimmed
        threshold within 2 percent of its reference). At tt with code 8 and no mismatch the four
-       thresholds sit at -0.12, +0.12, +0.38 and +1.63 percent (schematic). The fast corner is in
+       thresholds sit at -0.12, +0.62, +0.63 and +3.37 percent (schematic). 3 RAP is open: the
+       keepers' junctions on the data bit line are not yet copied on the replica bit lines
+       (+1.63 percent before the keepers were added to the bench). The fast corner is in
        the results table of the README.
    * - DR-2
      - The cell current slewed an offset-sized mirror gate line, so an H read after a U read

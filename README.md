@@ -42,7 +42,7 @@ named bench, except where the row names the CI run.
 | read.access_ns | 6 ns at slow | no figure, the run passed its time limit | slow | read | open |
 | write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | every corner, 5 and 10 kohm | write | met |
 | write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | every corner, 5 and 10 kohm | write | met |
-| trimmed thresholds, no mismatch | 2 % | -0.12, +0.12, +0.38, +1.63 % (code 8) | tt | offset | met at tt |
+| trimmed thresholds, no mismatch | 2 % | -0.12, +0.62, +0.63, +3.37 % (code 8) | tt | offset | open at 3 RAP |
 | series resistance of the data path | 400 ohm at tt | 362.6 ohm | tt | offset | met |
 | offset sigma at each threshold | 2 % over 40 samples | in the CI run | tt | offset | open |
 | power-up with the flops forced to a write, both supply orders | cell and driver current 0.5 and 0.1 uA, cell unchanged | under 1 nA in the cell and the driver once both supplies are up, cell stays P | tt | powerup | met |
