@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$*: symbol missing" >&2; rm -f $@; exit 1; }
 
-vectors: tests/cases/column.vec tests/cases/read.vec
+vectors: tests/cases/column.vec tests/cases/read.vec tests/cases/orders.vec
 
 tests/cases/%.vec tests/cases/%.expect &: benches/vectors.py
 	python3 benches/vectors.py $*
@@ -47,11 +47,8 @@ test: all unit mtj-check rtl-test
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
-# control logic for the co-simulated column bench
-cosim: build/rtl/column_control_cosim.vvp build/rtl/column_control_powerup.vvp
-build/rtl/column_control_cosim.vvp: rtl/column_control_cosim.sv rtl/column_control.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# control logic co-simulated from its RTL in the power-up bench, its flops forced to a write
+cosim: build/rtl/column_control_powerup.vvp
 build/rtl/column_control_powerup.vvp: rtl/column_control_cosim.sv rtl/column_control.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -DPOWERUP_WRITE -o $@ $^

@@ -33,22 +33,24 @@ vtr3 a_tr3 0 {vdd*trim_bit3}
 xia_tr3 b_tr3 a_tr3 VDD 0 sg13g2_inv_1
 xib_tr3 TRIM3 b_tr3 VDD 0 sg13g2_inv_1
 
-* control logic co-simulated from its RTL behind kit buffers
-* d_cosim takes the ports in declared order (word lines, then the rest), each most significant bit first.
-* Feed the pins to the RTL straight from the vector source. Through an adc_bridge, a clock edge
-* that falls in an analog time step which is later rejected never reaches d_cosim, and the read
-* after it stays enabled for a whole cycle.
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_control_cosim.vvp"]
+* control logic: the synthesised gate netlist on XSPICE digital gates, behind kit buffers
+* Each kit cell of the netlist is one XSPICE primitive (rtl/netlist_xspice.py), so every event
+* of the logic is solved inside ngspice. The RTL co-simulated through d_cosim lost output
+* events (flags and enables that the RTL had computed never reached ngspice).
+* Pins come straight from the vector source; the comparator outputs and the trim pins are
+* read through adc_bridges at half the supply.
+.include $ROOT/build/rtl/column_control.xspice
 .model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model dacq dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 aadc [ c3 c2 c1 c0 TRIM3 TRIM2 TRIM1 TRIM0 ] [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 ] adc
-actl [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 d_ww d_w1 d_w0 d_re d_ca3 d_ca2 d_ca1
-+ d_ca0 d_ra3 d_ra2 d_ra1 d_ra0 d_clk]
-+ [ e_wl_en15 e_wl_en14 e_wl_en13 e_wl_en12 e_wl_en11 e_wl_en10 e_wl_en9 e_wl_en8 e_wl_en7
-+ e_wl_en6 e_wl_en5 e_wl_en4 e_wl_en3 e_wl_en2 e_wl_en1 e_wl_en0
-+ e_FH e_FU e_FL e_DOUT e_trim_q3 e_trim_q2 e_trim_q1 e_trim_q0 e_wr_dis e_wr_weak e_wr1_on
-+ e_wr0_on e_sense_en e_ret_en e_iso_en e_cs_en15 e_cs_en14 e_cs_en13 e_cs_en12 e_cs_en11 e_cs_en10
-+ e_cs_en9 e_cs_en8 e_cs_en7 e_cs_en6 e_cs_en5 e_cs_en4 e_cs_en3 e_cs_en2 e_cs_en1 e_cs_en0] control
+xctl d_clk d_ra3 d_ra2 d_ra1 d_ra0 d_ca3 d_ca2 d_ca1 d_ca0 d_re d_w0 d_w1 d_ww
++ q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_c3 q_c2 q_c1 q_c0
++ e_wl_en15 e_wl_en14 e_wl_en13 e_wl_en12 e_wl_en11 e_wl_en10 e_wl_en9 e_wl_en8
++ e_wl_en7 e_wl_en6 e_wl_en5 e_wl_en4 e_wl_en3 e_wl_en2 e_wl_en1 e_wl_en0
++ e_cs_en15 e_cs_en14 e_cs_en13 e_cs_en12 e_cs_en11 e_cs_en10 e_cs_en9 e_cs_en8
++ e_cs_en7 e_cs_en6 e_cs_en5 e_cs_en4 e_cs_en3 e_cs_en2 e_cs_en1 e_cs_en0
++ e_iso_en e_ret_en e_sense_en e_wr0_on e_wr1_on e_wr_weak e_wr_dis
++ e_trim_q3 e_trim_q2 e_trim_q1 e_trim_q0 e_DOUT e_FL e_FU e_FH column_control_gates
 adacq [ e_wl_en0 e_wl_en1 e_wl_en2 e_wl_en3 e_wl_en4 e_wl_en5 e_wl_en6 e_wl_en7 e_wl_en8 e_wl_en9
 + e_wl_en10 e_wl_en11 e_wl_en12 e_wl_en13 e_wl_en14 e_wl_en15 e_cs_en0 e_cs_en1 e_cs_en2 e_cs_en3
 + e_cs_en4 e_cs_en5 e_cs_en6 e_cs_en7 e_cs_en8 e_cs_en9 e_cs_en10 e_cs_en11 e_cs_en12 e_cs_en13

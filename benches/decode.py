@@ -5,7 +5,8 @@
 Usage: decode.py BENCH [--trace FILE] [--expect FILE] [--vectors FILE] [--log FILE]
 The trace is ngspice wrdata output with a single time scale and vector names
 (time, dout, fl, fu, fh, vdd); the expect and vector files come from benches/vectors.py, and
-the log is the run's ngspice log with its rusage lines.
+the log is the run's ngspice log with its rusage lines. A hold line (row -1) must show its state
+at every trace sample from the line before it to its own time.
 Prints one line per read, then 'errors = N', the cycle count and the run time.
 Exits non-zero on any input it cannot read.
 """
@@ -13,6 +14,7 @@ import argparse
 import os
 import sys
 
+BENCHES = ("column", "read", "orders")
 STATES = ("L", "0", "U", "1", "H")
 OUTPUTS = ("dout", "fl", "fu", "fh")
 
@@ -116,29 +118,53 @@ def run_seconds(path):
     return seconds
 
 
+def level_state(time, values):
+    vdd = values[4]
+    if vdd <= 0:
+        raise DecodeError(f"no supply at {time:.4e} s")
+    levels = []
+    for v in values[:4]:
+        if v > 0.7 * vdd:
+            levels.append(1)
+        elif v < 0.3 * vdd:
+            levels.append(0)
+        else:
+            levels.append(None)
+    return state_of(levels) if None not in levels else None
+
+
+def first_change(rows, start, end, want):
+    """Returns the first sample after start and up to end whose state is not want, or None."""
+    for row in rows:
+        if start < row[0] <= end:
+            got = level_state(row[0], row[1:])
+            if got != want:
+                return row[0], got
+    return None
+
+
 def decode(rows, reads):
     results = []
+    previous = None
     for time, row, want, label in reads:
-        values = sample(rows, time)
-        vdd = values[4]
-        if vdd <= 0:
-            raise DecodeError(f"no supply at {time:.4e} s")
-        levels = []
-        for v in values[:4]:
-            if v > 0.7 * vdd:
-                levels.append(1)
-            elif v < 0.3 * vdd:
-                levels.append(0)
-            else:
-                levels.append(None)
-        got = state_of(levels) if None not in levels else None
+        got = level_state(time, sample(rows, time))
+
+        # check a hold over the whole stretch since the line before it
+        if row < 0:
+            if previous is None:
+                raise DecodeError(f"hold at {time:.4e} s has no read before it")
+            change = first_change(rows, previous, time, want)
+            if change:
+                got = change[1]
+                label = f"{label} (changed at {change[0] * 1e9:.2f} ns)"
         results.append((time, row, want, got, label))
+        previous = time
     return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench")
+    parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--trace")
     parser.add_argument("--expect")
     parser.add_argument("--vectors")
@@ -162,7 +188,8 @@ def main(argv=None):
     for time, row, want, got, label in results:
         ok = got == want
         errors += not ok
-        print(f"read at {time * 1e9:8.1f} ns row {row:2d}: expected {want}, got {got or 'invalid'}"
+        kind = "hold" if row < 0 else "read"
+        print(f"{kind} at {time * 1e9:8.1f} ns row {row:2d}: expected {want}, got {got or 'invalid'}"
               f"{'' if ok else '  MISS'}  {label}")
     print(f"reads = {len(results)}")
     print(f"errors = {errors}")

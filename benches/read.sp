@@ -79,49 +79,78 @@ xload_FH FH_b FH VDD 0 sg13g2_inv_1
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save v(dout) v(fl) v(fu) v(fh) v(vdd) v(vddh) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9) v(wl10) v(wl12) i(vdd)
-+ v(bl0) v(xarr.xcell0.bottom) v(xarr.xcell1.bottom) v(xarr.xcell10.bottom) v(xarr.xcell12.bottom)
-tran 1n 790n
+
+* restore trtol to 7, which the pin source would force to 1
+* Against trtol 1 the reads decode the same and the run takes half the CPU time, but access
+* comes out about 0.3 ns short (note on the read bench run time).
+set xtrtol=7
+
+save v(dout) v(fl) v(fu) v(fh) v(vdd) v(vddh) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9) i(vdd)
++ v(bl0) v(xarr.xcell0.bottom) v(xarr.xcell1.bottom)
+tran 1n 670n
 rusage all
 
-* access: word line at half VDDH to the last output at half VDD
-let wl9h = v(wl9) - v(vddh)/2
-let wl6h = v(wl6) - v(vddh)/2
-let wl5h = v(wl5) - v(vddh)/2
-let wl0h = v(wl0) - v(vddh)/2
+* access: word line at half VDDH to the last change of a flag at half VDD
 let fhh = v(fh) - v(vdd)/2
 let fuh = v(fu) - v(vdd)/2
 let flh = v(fl) - v(vdd)/2
 let douth = v(dout) - v(vdd)/2
-meas tran wl9a when wl9h=0 rise=1 from=500n
-meas tran fh9a when fhh=0 rise=1 from=520n
-meas tran fu9a when fuh=0 fall=1 from=520n
-meas tran wl6b when wl6h=0 rise=2 from=500n
-meas tran fh6b when fhh=0 fall=1 from=540n
-meas tran fu6b when fuh=0 rise=1 from=540n
-meas tran wl5c when wl5h=0 rise=1 from=500n
-meas tran fl5c when flh=0 rise=1 from=560n
-meas tran fu5c when fuh=0 fall=1 from=560n
-meas tran wl0d when wl0h=0 rise=1 from=500n
-meas tran fh0d when fhh=0 fall=1 from=620n
-meas tran do0d when douth=0 fall=1 from=620n
-let acc1 = max(fh9a, fu9a) - wl9a
-let acc2 = max(fh6b, fu6b) - wl6b
-let acc3 = max(fl5c, fu5c) - wl5c
-let acc4 = max(fh0d, do0d) - wl0d
-let access = max(max(acc1, acc2), max(acc3, acc4))*1e9
+let wl9h = v(wl9) - v(vddh)/2
+let wl6h = v(wl6) - v(vddh)/2
+let wl5h = v(wl5) - v(vddh)/2
+let wl1h = v(wl1) - v(vddh)/2
+let wl0h = v(wl0) - v(vddh)/2
+
+* measure U then H
+meas tran wl_a when wl9h=0 rise=1 from=520n to=540n
+meas tran fh_a when fhh=0 cross=last from=520n to=540n
+meas tran fu_a when fuh=0 cross=last from=520n to=540n
+let acc_a = max(fh_a, fu_a) - wl_a
+
+* measure H then U
+meas tran wl_b when wl6h=0 rise=1 from=540n to=560n
+meas tran fh_b when fhh=0 cross=last from=540n to=560n
+meas tran fu_b when fuh=0 cross=last from=540n to=560n
+let acc_b = max(fh_b, fu_b) - wl_b
+
+* measure U then L
+meas tran wl_c when wl5h=0 rise=1 from=560n to=580n
+meas tran fl_c when flh=0 cross=last from=560n to=580n
+meas tran fu_c when fuh=0 cross=last from=560n to=580n
+let acc_c = max(fl_c, fu_c) - wl_c
+
+* measure L then U
+meas tran wl_d when wl6h=0 rise=1 from=580n to=600n
+meas tran fl_d when flh=0 cross=last from=580n to=600n
+meas tran fu_d when fuh=0 cross=last from=580n to=600n
+let acc_d = max(fl_d, fu_d) - wl_d
+
+* measure U then H again
+meas tran wl_e when wl9h=0 rise=1 from=600n to=620n
+meas tran fh_e when fhh=0 cross=last from=600n to=620n
+meas tran fu_e when fuh=0 cross=last from=600n to=620n
+let acc_e = max(fh_e, fu_e) - wl_e
+
+* measure H then 0
+meas tran wl_f when wl0h=0 rise=1 from=620n to=640n
+meas tran fh_f when fhh=0 cross=last from=620n to=640n
+meas tran do_f when douth=0 cross=last from=620n to=640n
+let acc_f = max(fh_f, do_f) - wl_f
+
+* measure 0 then 1
+meas tran wl_g when wl1h=0 rise=1 from=640n to=660n
+meas tran do_g when douth=0 cross=last from=640n to=660n
+let acc_g = do_g - wl_g
+
+let access = max(max(max(acc_a, acc_b), max(acc_c, acc_d)), max(max(acc_e, acc_f), acc_g))*1e9
 echo "access_ns = $&access"
 
-* highest voltage across a good cell during its reads
+* highest voltage across a good cell during its read
 let vc0 = v(bl0) - v(xarr.xcell0.bottom)
 let vc1 = v(bl0) - v(xarr.xcell1.bottom)
-let vc10 = v(bl0) - v(xarr.xcell10.bottom)
-let vc12 = v(bl0) - v(xarr.xcell12.bottom)
 meas tran vm0 max vc0 from=620n to=640n
 meas tran vm1 max vc1 from=640n to=660n
-meas tran vm10 max vc10 from=700n to=720n
-meas tran vm12 max vc12 from=760n to=780n
-let vmtj = max(max(vm0, vm1), max(vm10, vm12))
+let vmtj = max(vm0, vm1)
 echo "vmtj_v = $&vmtj"
 
 * mean supply current over the eight back-to-back reads

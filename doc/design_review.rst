@@ -25,20 +25,20 @@ means the covering run does not exist yet or misses its limit, and the item stan
        replica. The data leg carries a trim-switch dummy.
      - Threshold bisection, bench ``offset``, rows ``threshold_*`` at tt and fast (every trimmed
        threshold within 2 percent of its reference). At tt with code 8 and no mismatch the four
-       thresholds sit at -0.12, +0.62, +0.63 and +3.37 percent (schematic). 3 RAP is open: the
-       keepers' junctions on the data bit line are not yet copied on the replica bit lines
-       (+1.63 percent before the keepers were added to the bench). The fast corner is in
-       the results table of the README.
+       thresholds sit at -0.12, +0.38, +0.38 and +1.88 percent (schematic), with the keepers'
+       junctions copied on every replica bit line (design note on reference keeper junctions).
+       The fast corner is open and stands in the results table of the README.
    * - DR-2
      - The cell current slewed an offset-sized mirror gate line, so an H read after a U read
        decoded as 1 for about 10 ns at the slow corner.
      - high
      - Matched-leg integrating sense: every leg has the same cascoded source on a static gate line
        held by MIM capacitors, and every node starts from the same precharge level.
-     - Bench ``read``, row ``read_orders``: reads in the orders U then H, H then U, L then U and H
-       then 0 at tt, slow and fast, schematic. All 12 reads decode at tt; at fast the H cell reads
-       as 1. The extracted core and the step bench per comparator are
-       not built (open).
+     - Bench ``orders``, row ``read_orders``: reads in the orders U then H, H then U, L then U and
+       H then 0 at tt, slow and fast, schematic, with the logic on XSPICE digital gates. All 17
+       reads and holds decode at tt (met); slow and fast run in CI. The read bench runs the same
+       first eight reads with the logic on transistors and decodes all eight at tt. The extracted
+       core and the step bench per comparator are not built (open).
    * - DR-3
      - The offset budget left out the series resistance and the clamp compression; t0 came to 2.3
        to 2.5 percent sigma.
@@ -54,20 +54,21 @@ means the covering run does not exist yet or misses its limit, and the item stan
      - high
      - The last half cycle of every write holds both lines at VSS with the word line on, and every
        read first discharges every bit line (BLD) before the clamps charge them.
-     - Bench ``read``: a read of the P cell on the next row right after W1 into the H cell,
-       decoded and with the cell voltage in ``vmtj_v``. The same after W1 into a good AP cell, and
-       the weak cell on the next row at fast and slow, are not run yet (open).
+     - Bench ``orders``: a read of the P cell on the next row right after W1 into the H cell, and
+       a read of the weak cell right after a second W1 into the H cell, both decoded correctly at
+       tt. The cell voltage after a write is no longer in ``vmtj_v``, because the read bench now
+       runs reads only. The same after W1 into a good AP cell is not run yet (open).
    * - DR-5
      - Read and write polarity were stated twice with opposite signs.
      - medium
      - One convention: current from BL to SL writes 0, W0 drives BL, W1 drives SL, reads flow from
        BL to SL.
      - Bench ``column`` at tt: DOUT of every cell after the checkerboard write (row
-       ``column_typical``). The bench now runs to its end, but the flags that come back from the
-       co-simulated logic do not always follow the comparators (design note on co-simulation
-       events), so the row is open. The bench writes the comparator outputs and the cell states
-       beside the flags: every write of the checkerboard and the weak write landed. The same bench
-       with the logic on XSPICE digital gates read all 32 cells correctly at tt. Repeated reads of the weak cell at slow are not run yet (open).
+       ``column_typical``), with column_control's gate netlist on XSPICE digital gates: all 32
+       reads decode correctly at tt, so ``column_typical`` is met on the schematic. The bench
+       also writes the comparator outputs and the cell states: every write of the checkerboard
+       landed and the weak write flipped only the weak cell. Repeated reads of the weak cell at
+       slow are not run yet (open).
    * - DR-6
      - Without a reset pin the enable flops come up as a write in one power-up of four, and the
        driver sends 50 uA into the addressed cell.
@@ -86,12 +87,16 @@ means the covering run does not exist yet or misses its limit, and the item stan
      - The column bench was budgeted at 15 CPU minutes, against 19 to 43 minutes at the read
        bench's rate.
      - medium
-     - CPU time measured per cycle; the column bench co-simulates column_control from its RTL
-       behind kit buffers; the read bench keeps the transistor logic.
+     - CPU time measured per cycle; the column bench simulates column_control's gate netlist on
+       XSPICE digital gates behind kit buffers; the read bench keeps the transistor logic.
      - The column and read benches print ``cycles``, ``run_s`` and ``run_s_per_cycle`` from the
-       ngspice run time. The co-simulated column bench took 2,829 s for 97 cycles at tt (29 s a
-       cycle), the read bench about 3 CPU minutes a cycle with the transistor logic, and the
-       offset bench about 500 s a sample. Open: the column bench is above its 25-minute target.
+       ngspice run time. The column bench took 2,725 s for 97 cycles at tt (28.1 s a cycle, 64
+       write cycles and 33 read and idle cycles) and the offset bench about 500 s a sample. A read
+       cycle with the logic on transistors costs about 206 CPU s at trtol 1 and 120 to 140 CPU s
+       at xtrtol 7, which the read bench now uses (design note on read bench time). A write cycle
+       has not been timed on its own. The same column bench
+       with ``xtrtol`` 7 in place of the forced trtol of 1 stopped at 219 ns (time step too
+       small at IREF), so trtol stays at 1. Open: the column bench is above its 25-minute target.
    * - DR-10
      - The co-simulated column bench stalled at its first clock edge and ran past 82 CPU minutes,
        because d_cosim with Icarus stalls on an output port wider than 32 bits.
@@ -99,8 +104,11 @@ means the covering run does not exist yet or misses its limit, and the item stan
      - The wrapper's outputs are two ports of 16 and 31 bits. The RTL takes its pins straight from
        the vector source, because a clock edge through an adc_bridge was lost in a rejected time
        step.
-     - Bench ``column`` at tt runs to its end (2,829 s). Lost flag outputs of d_cosim keep
-       ``column_typical`` open (design note on co-simulation events).
+     - Bench ``column`` at tt runs to its end. d_cosim still dropped flag outputs, so the bench
+       now simulates column_control's synthesised netlist mapped onto XSPICE digital gates
+       (``rtl/netlist_xspice.py``, with its unit tests), which keeps every event inside ngspice.
+       Row ``column_typical`` is met at tt (0 of 32 reads misclassified, 2,725 s), design note on
+       co-simulation events.
    * - DR-12
      - BLC floated at -0.41 V while idle, and the power-up bench saw the forced word line share the
        charge of floating bit and source lines through the cell.

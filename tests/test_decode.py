@@ -1,4 +1,6 @@
 # Read decoding and trim collection tests
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -27,7 +29,7 @@ class DecodeTest(unittest.TestCase):
     def run_decode(self, trace_text, expect_text, vectors_text=None, log_text=None):
         vectors_text = vectors_text or "* v\n0 0s 0s\n1e-8 1s 0s\n2e-8 0s 0s\n3e-8 1s 0s\n"
         log_text = log_text or "Total elapsed time (seconds) = 12.5 \n"
-        return decode.main(["t", "--trace", self.write(trace_text), "--expect", self.write(expect_text),
+        return decode.main(["orders", "--trace", self.write(trace_text), "--expect", self.write(expect_text),
                             "--vectors", self.write(vectors_text), "--log", self.write(log_text)])
 
     def test_known_states(self):
@@ -78,7 +80,7 @@ class DecodeTest(unittest.TestCase):
         self.assertNotEqual(self.run_decode(rows, "5e-9 0 0 a\n", vectors_text="0 2 0s\n"), 0)
 
     def test_missing_trace_fails(self):
-        self.assertNotEqual(decode.main(["t", "--trace", "/nonexistent/trace",
+        self.assertNotEqual(decode.main(["orders", "--trace", "/nonexistent/trace",
                                          "--expect", self.write("5e-9 0 0 a\n")]), 0)
 
     def test_garbled_trace_fails(self):
@@ -97,6 +99,53 @@ class DecodeTest(unittest.TestCase):
         rows = trace([[0, 0, 0, 0, 0, 1.2], [10e-9, 0, 0, 0, 0, 1.2]])
         self.assertNotEqual(self.run_decode(rows, "5e-9 0 Q a\n"), 0)
         self.assertNotEqual(self.run_decode(rows, "# nothing\n"), 0)
+
+    def test_hold_known_answer(self):
+        # H read, then held through the next cycle
+        rows = [[0, 1.2, 0, 0, 1.2, 1.2], [15e-9, 1.2, 0, 0, 1.2, 1.2], [30e-9, 1.2, 0, 0, 1.2, 1.2]]
+        results = decode.decode(decode.read_trace(self.write(trace(rows))),
+                                decode.read_expect(self.write("10e-9 9 H a\n25e-9 -1 H b\n")))
+        self.assertEqual([r[3] for r in results], ["H", "H"])
+
+    def test_hold_glitch_is_a_miss(self):
+        # FH drops for a moment inside the hold, and is back by its sample time
+        rows = [[0, 1.2, 0, 0, 1.2, 1.2], [15e-9, 1.2, 0, 0, 1.2, 1.2], [16e-9, 1.2, 0, 0, 0, 1.2],
+                [17e-9, 1.2, 0, 0, 0, 1.2], [18e-9, 1.2, 0, 0, 1.2, 1.2], [30e-9, 1.2, 0, 0, 1.2, 1.2]]
+        results = decode.decode(decode.read_trace(self.write(trace(rows))),
+                                decode.read_expect(self.write("10e-9 9 H a\n25e-9 -1 H b\n")))
+        self.assertEqual(results[1][3], "1")
+        self.assertIn("16.00 ns", results[1][4])
+
+    def test_hold_before_a_change_passes(self):
+        # the outputs change after the hold's own time, which must not count
+        rows = [[0, 1.2, 0, 0, 1.2, 1.2], [26e-9, 1.2, 0, 0, 1.2, 1.2], [27e-9, 0, 1.2, 0, 0, 1.2],
+                [30e-9, 0, 1.2, 0, 0, 1.2]]
+        results = decode.decode(decode.read_trace(self.write(trace(rows))),
+                                decode.read_expect(self.write("10e-9 9 H a\n25e-9 -1 H b\n")))
+        self.assertEqual(results[1][3], "H")
+
+    def test_hold_without_read_fails(self):
+        rows = trace([[0, 0, 0, 0, 0, 1.2], [10e-9, 0, 0, 0, 0, 1.2]])
+        self.assertNotEqual(self.run_decode(rows, "5e-9 -1 0 a\n"), 0)
+
+    def test_orders_figures(self):
+        # one read and one held cycle, then the same trace with a glitch in the hold
+        rows = [[0, 1.2, 0, 0, 1.2, 1.2], [15e-9, 1.2, 0, 0, 1.2, 1.2], [30e-9, 1.2, 0, 0, 1.2, 1.2]]
+        glitch = rows[:2] + [[16e-9, 0, 0, 0, 0, 1.2]] + rows[2:]
+        expect = "10e-9 9 H a\n25e-9 -1 H b\n"
+        for text, errors in ((trace(rows), 0), (trace(glitch), 1)):
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                self.assertEqual(self.run_decode(text, expect), 0)
+            lines = printed.getvalue().splitlines()
+            self.assertIn(f"errors = {errors}", lines)
+            self.assertIn("cycles = 2", lines)
+            self.assertIn("run_s_per_cycle = 6.2", lines)
+
+    def test_unknown_bench_fails(self):
+        with self.assertRaises(SystemExit):
+            with contextlib.redirect_stderr(io.StringIO()):
+                decode.main(["order", "--trace", "x"])
 
 
 class CollectTest(unittest.TestCase):

@@ -75,6 +75,30 @@ C {lab_pin.sym} 1780 660 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 1820 690 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 1820 660 0 1 {name=l224 lab=VSS}
 T {drains of the fifteen unselected column switches, so the replica follows the junctions of the data bit line} 1840 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1060 0 0 {name=MKBX0 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1030 0 1 {name=l237 lab=BX0}
+C {lab_pin.sym} 880 1060 0 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 920 1090 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 920 1060 0 1 {name=l240 lab=VSS}
+T {BLC line keeper replica, held off so that the replica carries the junction of the data bit line} 940 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1060 0 0 {name=MKBL0 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 1 {name=l241 lab=rbl0}
+C {lab_pin.sym} 1180 1060 0 0 {name=l242 lab=VSS}
+C {lab_pin.sym} 1220 1090 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 1220 1060 0 1 {name=l244 lab=VSS}
+T {BL0 column keeper replica, held off} 1240 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1060 0 0 {name=MKSL0 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1030 0 1 {name=l245 lab=rc0}
+C {lab_pin.sym} 1480 1060 0 0 {name=l246 lab=VSS}
+C {lab_pin.sym} 1520 1090 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 1520 1060 0 1 {name=l248 lab=VSS}
+T {SL0 column keeper replica, held off} 1540 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1060 0 0 {name=MKRT0 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1030 0 1 {name=l249 lab=rd0}
+C {lab_pin.sym} 1780 1060 0 0 {name=l250 lab=VSS}
+C {lab_pin.sym} 1820 1090 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 1820 1060 0 1 {name=l252 lab=VSS}
+T {SLC line keeper replica, held off} 1840 1100 0 0 0.2 0.2 {}
 C {capa.sym} 600 660 0 0 {name=CWB0 value=20f m=1}
 C {lab_pin.sym} 600 630 0 1 {name=l39 lab=rbl0}
 C {lab_pin.sym} 600 690 0 1 {name=l40 lab=VSS}
@@ -158,6 +182,30 @@ C {lab_pin.sym} 1780 1420 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 1820 1450 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 1820 1420 0 1 {name=l228 lab=VSS}
 T {drains of the fifteen unselected column switches, so the replica follows the junctions of the data bit line} 1840 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1820 0 0 {name=MKBX1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1790 0 1 {name=l253 lab=BX1}
+C {lab_pin.sym} 880 1820 0 0 {name=l254 lab=VSS}
+C {lab_pin.sym} 920 1850 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 920 1820 0 1 {name=l256 lab=VSS}
+T {BLC line keeper replica, held off so that the replica carries the junction of the data bit line} 940 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1820 0 0 {name=MKBL1 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1790 0 1 {name=l257 lab=rbl1}
+C {lab_pin.sym} 1180 1820 0 0 {name=l258 lab=VSS}
+C {lab_pin.sym} 1220 1850 0 1 {name=l259 lab=VSS}
+C {lab_pin.sym} 1220 1820 0 1 {name=l260 lab=VSS}
+T {BL0 column keeper replica, held off} 1240 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1820 0 0 {name=MKSL1 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1790 0 1 {name=l261 lab=rc1}
+C {lab_pin.sym} 1480 1820 0 0 {name=l262 lab=VSS}
+C {lab_pin.sym} 1520 1850 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 1520 1820 0 1 {name=l264 lab=VSS}
+T {SL0 column keeper replica, held off} 1540 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1820 0 0 {name=MKRT1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1790 0 1 {name=l265 lab=rd1}
+C {lab_pin.sym} 1780 1820 0 0 {name=l266 lab=VSS}
+C {lab_pin.sym} 1820 1850 0 1 {name=l267 lab=VSS}
+C {lab_pin.sym} 1820 1820 0 1 {name=l268 lab=VSS}
+T {SLC line keeper replica, held off} 1840 1860 0 0 0.2 0.2 {}
 C {capa.sym} 600 1420 0 0 {name=CWB1 value=20f m=1}
 C {lab_pin.sym} 600 1390 0 1 {name=l85 lab=rbl1}
 C {lab_pin.sym} 600 1450 0 1 {name=l86 lab=VSS}
@@ -241,6 +289,30 @@ C {lab_pin.sym} 1780 2180 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 1820 2210 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 1820 2180 0 1 {name=l232 lab=VSS}
 T {drains of the fifteen unselected column switches, so the replica follows the junctions of the data bit line} 1840 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2580 0 0 {name=MKBX2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2550 0 1 {name=l269 lab=BX2}
+C {lab_pin.sym} 880 2580 0 0 {name=l270 lab=VSS}
+C {lab_pin.sym} 920 2610 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 920 2580 0 1 {name=l272 lab=VSS}
+T {BLC line keeper replica, held off so that the replica carries the junction of the data bit line} 940 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2580 0 0 {name=MKBL2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2550 0 1 {name=l273 lab=rbl2}
+C {lab_pin.sym} 1180 2580 0 0 {name=l274 lab=VSS}
+C {lab_pin.sym} 1220 2610 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 1220 2580 0 1 {name=l276 lab=VSS}
+T {BL0 column keeper replica, held off} 1240 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2580 0 0 {name=MKSL2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2550 0 1 {name=l277 lab=rc2}
+C {lab_pin.sym} 1480 2580 0 0 {name=l278 lab=VSS}
+C {lab_pin.sym} 1520 2610 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 1520 2580 0 1 {name=l280 lab=VSS}
+T {SL0 column keeper replica, held off} 1540 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2580 0 0 {name=MKRT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2550 0 1 {name=l281 lab=rd2}
+C {lab_pin.sym} 1780 2580 0 0 {name=l282 lab=VSS}
+C {lab_pin.sym} 1820 2610 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 1820 2580 0 1 {name=l284 lab=VSS}
+T {SLC line keeper replica, held off} 1840 2620 0 0 0.2 0.2 {}
 C {capa.sym} 600 2180 0 0 {name=CWB2 value=20f m=1}
 C {lab_pin.sym} 600 2150 0 1 {name=l131 lab=rbl2}
 C {lab_pin.sym} 600 2210 0 1 {name=l132 lab=VSS}
@@ -324,6 +396,30 @@ C {lab_pin.sym} 1780 2940 0 0 {name=l234 lab=VSS}
 C {lab_pin.sym} 1820 2970 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 1820 2940 0 1 {name=l236 lab=VSS}
 T {drains of the fifteen unselected column switches, so the replica follows the junctions of the data bit line} 1840 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 3340 0 0 {name=MKBX3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3310 0 1 {name=l285 lab=BX3}
+C {lab_pin.sym} 880 3340 0 0 {name=l286 lab=VSS}
+C {lab_pin.sym} 920 3370 0 1 {name=l287 lab=VSS}
+C {lab_pin.sym} 920 3340 0 1 {name=l288 lab=VSS}
+T {BLC line keeper replica, held off so that the replica carries the junction of the data bit line} 940 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3340 0 0 {name=MKBL3 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3310 0 1 {name=l289 lab=rbl3}
+C {lab_pin.sym} 1180 3340 0 0 {name=l290 lab=VSS}
+C {lab_pin.sym} 1220 3370 0 1 {name=l291 lab=VSS}
+C {lab_pin.sym} 1220 3340 0 1 {name=l292 lab=VSS}
+T {BL0 column keeper replica, held off} 1240 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3340 0 0 {name=MKSL3 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3310 0 1 {name=l293 lab=rc3}
+C {lab_pin.sym} 1480 3340 0 0 {name=l294 lab=VSS}
+C {lab_pin.sym} 1520 3370 0 1 {name=l295 lab=VSS}
+C {lab_pin.sym} 1520 3340 0 1 {name=l296 lab=VSS}
+T {SL0 column keeper replica, held off} 1540 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3340 0 0 {name=MKRT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 3310 0 1 {name=l297 lab=rd3}
+C {lab_pin.sym} 1780 3340 0 0 {name=l298 lab=VSS}
+C {lab_pin.sym} 1820 3370 0 1 {name=l299 lab=VSS}
+C {lab_pin.sym} 1820 3340 0 1 {name=l300 lab=VSS}
+T {SLC line keeper replica, held off} 1840 3380 0 0 0.2 0.2 {}
 C {capa.sym} 600 2940 0 0 {name=CWB3 value=20f m=1}
 C {lab_pin.sym} 600 2910 0 1 {name=l177 lab=rbl3}
 C {lab_pin.sym} 600 2970 0 1 {name=l178 lab=VSS}

@@ -34,32 +34,30 @@ named bench, except where the row names the CI run.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| column_typical: misclassified reads | 0 | 22 of 32 (17 of 32 at the comparators), every write landed | tt | column | open |
-| classification: misclassified reads | 0 at every corner | not run at the other corners outside CI | all | column | open |
-| read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 12 at tt, 2 of 12 at fast (last CI run, before the reference column changes) | tt, fast | read | open |
-| read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.140 V (0.137 V at tt), last CI run | fast | read | open |
-| read.idd_ua: VDD current, continuous read | 300 uA at tt | 354 uA, last CI run | tt | read | open |
-| read.access_ns | 6 ns at slow | no figure, the run passed its time limit | slow | read | open |
+| column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | column | met |
+| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, other corners in the CI run only | all | column | open |
+| read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 17 | tt | orders | met at tt |
+| read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.263 V | tt | read | open |
+| read.idd_ua: VDD current, continuous read | 300 uA at tt | 350.9 uA | tt | read | open |
+| read.access_ns | 6 ns at slow | 7.72 ns | tt | read | open |
 | write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | every corner, 5 and 10 kohm | write | met |
 | write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | every corner, 5 and 10 kohm | write | met |
-| trimmed thresholds, no mismatch | 2 % | -0.12, +0.62, +0.63, +3.37 % (code 8) | tt | offset | open at 3 RAP |
+| trimmed thresholds, no mismatch | 2 % | -0.12, +0.38, +0.38, +1.88 % (code 8) | tt | offset | met at tt, open at fast |
 | series resistance of the data path | 400 ohm at tt | 362.6 ohm | tt | offset | met |
 | offset sigma at each threshold | 2 % over 40 samples | in the CI run | tt | offset | open |
 | power-up with the flops forced to a write, both supply orders | cell and driver current 0.5 and 0.1 uA, cell unchanged | under 1 nA in the cell and the driver once both supplies are up, cell stays P | tt | powerup | met |
 | model, BIST and flow rows | | not built | | | open |
 
 The write figures come from runs of bench write at each corner while the write path was designed,
-and the CI run gave the same range. The read figures come from the CI run before the reference
-column, the comparator tail and the line keepers changed. With the logic on transistors the read
-bench has not finished within its CI limit since, at any corner, so it has no newer figure. A whole
-CI run on 8 cores took 6,493 s. The column bench co-simulates column_control from
-its RTL and runs 97 cycles at tt in 2,829 s (29 s a cycle). The read bench keeps the logic on
-transistors and takes about 3 CPU minutes a cycle. The offset bench takes about 500 s a sample.
-The column and read benches print their cycle count and run time as `cycles`, `run_s` and
-`run_s_per_cycle`. In the committed column bench d_cosim drops some of the outputs of the
-co-simulated logic. A run of the same bench with column_control's synthesised netlist on XSPICE
-digital gates instead read all 32 cells correctly at tt (3,619 s), but that bench is not in the
-project yet, so column_typical stays open.
+and the CI run gave the same range. The other figures come from one `signoff sim` run of the named
+bench at tt on the schematic. The column and orders benches simulate column_control's synthesised
+gate netlist on XSPICE digital gates, written by `rtl/netlist_xspice.py`. The column bench runs 97
+cycles at tt in 2,725 s (28.1 s a cycle) and the orders bench 21 cycles in 807 s. The read bench
+keeps the logic on transistors for the supply-current row, runs eight reads, and takes about
+1,000 s at tt with xtrtol 7, which gives access 0.27 ns shorter than trtol 1 on the same bench.
+The offset bench takes about 500 s a sample. The column, orders and read benches print their cycle
+count and run time as `cycles`, `run_s` and `run_s_per_cycle`. The last whole CI run on 8 cores
+took 6,493 s, before these benches changed.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -106,7 +104,7 @@ outputs hold.
 | `xschem/` | leaf cells, one block a file |
 | `spice/` | column top, column core, sense core, bench array |
 | `models/` | MTJ model in Verilog-A |
-| `rtl/` | column_control and its co-simulation wrapper |
+| `rtl/` | column_control, its mapping onto XSPICE gates, the power-up co-simulation wrapper |
 | `benches/` | ngspice decks, vector generator and read decoder |
 | `trim/` | trim codes and their collector |
 | `signoff/` | sign-off configuration, locked limits, pending list |

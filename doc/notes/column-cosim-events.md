@@ -17,7 +17,7 @@ the RTL. The RTL now takes its pins straight from the vector source as digital e
 comparator outputs and the trim pins pass through adc_bridge. With that change every sense enable
 of a 12-read sequence rose and fell on its clock edges.
 
-## Lost flag outputs (open)
+## Lost flag outputs
 
 The decoded flags still do not always follow the comparators. In a deck that holds only the vector
 source, the bridges, d_cosim and voltage sources for c0 to c3, a monitor inside the Verilog wrapper
@@ -33,9 +33,18 @@ the RTL held the previous read's state in three of the seven reads. Row 3, read 
 gave 0001 at the comparators; that run did not record the cell state. The column bench therefore writes the comparator outputs and the state of every
 switching cell to compare.trace and cells.trace beside its decoded flags.
 
-The fix that remains is to take d_cosim out of the column bench. The same digital-only deck with
-column_control's synthesised netlist mapped onto XSPICE digital gates (d_and, d_nand, d_or, d_nor,
-d_inverter, d_buffer, d_dff, d_dlatch and d_pullup, inverted pins marked with ~, 20 ps delays,
-every flop and latch starting at 0) gives every flag and every sense enable on its edge, and the
-whole column bench built that way reads all 32 cells correctly at tt. The committed bench does not
-use it yet.
+## Fix: the gate netlist on XSPICE gates
+
+d_cosim is taken out of the column bench. The bench instantiates column_control's synthesised gate
+netlist with every kit cell replaced by its Boolean function in XSPICE digital primitives (d_and,
+d_nand, d_or, d_nor, d_inverter, d_buffer, d_dff, d_dlatch and d_pullup). The and-or cells become
+two gates, inverted pins are marked with ~, every gate has a 20 ps delay, and every flop and latch
+starts at 0, the state its reset gives. `rtl/netlist_xspice.py` writes the mapping from the Yosys
+netlist (`make rtl`), fails on a cell it cannot map or a pin it leaves out, and has unit tests.
+Every event of the logic is then solved inside ngspice.
+
+With it, the column bench at tt decodes all 32 reads correctly (column.errors = 0, 97 cycles,
+2,725 s, bench column, schematic), so row column_typical is met. A copy of the same deck with
+`set xtrtol=7` stopped at 219 ns with a time step too small at IREF, so the bench keeps the trtol of
+1 that XSPICE forces. The power-up bench still co-simulates the RTL through d_cosim, because its
+flops are forced to a write through a define in the wrapper; it has no clock and reads no flag.
