@@ -1,6 +1,4 @@
-unasense threshold bisection
-* A resistor in place of the MTJ is read once per step, and each of the four thresholds
-* is bisected. One mismatch sample per run.
+unasense threshold search
 
 * trim code of this process corner
 * Each process corner of the sign-off table has its own pair of supplies, so the pair selects the code.
@@ -17,145 +15,209 @@ unasense threshold bisection
 
 * trtol=1, because the 3 RAP comparator sees about 0.14 mV per percent at tt and the default
 * trtol moved that threshold by about 0.5 percent
-.options method=gear reltol=1e-3 trtol=1
+* noopiter, because plain Newton never converges on this operating point and only spends
+* 100 iterations before gmin stepping
+.options method=gear reltol=1e-3 trtol=1 noopiter
 .control
 set num_threads=1
 
-* bisection settings
+* search settings
 * The comparators are read just before the 10 ns sense window would close. Near a threshold
 * the StrongARM needs up to 2 ns after the strobe, and an earlier read sees the latch's
 * start-up state instead of the decision.
+* Every read lies on a grid of 64 cells across the bracket, so a threshold ends in the
+* 0.25 percent cell that a plain bisection would find, as long as the reads are monotonic.
 set tread = 11.9e-9
 set refs = ( 2500 6500 8000 29700 )
+set latch_a = ( xsense.xcmp0.oa xsense.xcmp1.oa xsense.xcmp2.oa xsense.xcmp3.oa )
+set latch_b = ( xsense.xcmp0.ob xsense.xcmp1.ob xsense.xcmp2.ob xsense.xcmp3.ob )
 set span = 0.08
-set steps = 6
+set cells = 64
+set maxreads = 14
 
-* bisect each threshold inside its bracket
-* Every read must finish and give four settled outputs in thermometer order. A threshold
-* outside its bracket, or any failed read, leaves that threshold without a figure.
-* Bisection state lives in shell variables, because vectors follow the plots that reset makes.
+* A latch splits about 0.15 ns later for every factor e that its input comes closer to the
+* threshold, so the decision times at the two ends of a bracket say where to read next.
+set tau = 0.15e-9
+
+* bracket each threshold
+* The first read is at the reference and the second at the bracket edge beyond the threshold.
+* Later reads interpolate between the two ends by their decision times. While interpolated
+* reads keep landing on one side, the weight of the other end is halved each time (the
+* Illinois rule), so that the search does not creep along one side. Every read must finish
+* and give four settled outputs in thermometer order. A threshold outside its bracket, or any
+* failed read, leaves that threshold without a figure.
+* Search state lives in shell variables, because vectors follow the plots that destroy removes.
+set have_rs = 0
 foreach k 0 1 2 3
   let kk = $k + 1
   set ki = "$&kk"
-  let lov = $refs[$ki]*(1 - $span)
-  let hiv = $refs[$ki]*(1 + $span)
-  set lo = "$&lov"
+  let refv = $refs[$ki]
+  let lov = refv*(1 - $span)
+  let hiv = refv*(1 + $span)
+  let cellv = 2*refv*$span/$cells
+  set lo_edge = "$&lov"
+  set cell = "$&cellv"
+  set lo = $lo_edge
   set hi = "$&hiv"
-  set lo_edge = $lo
-  set hi_edge = $hi
-  set moved_lo = 0
-  set moved_hi = 0
+  set oa = $latch_a[$ki]
+  set ob = $latch_b[$ki]
+  let half = $cells/2
+  set i = "$&half"
+  set i_lo = 0
+  set i_hi = $cells
+  set have_lo = 0
+  set have_hi = 0
+  set tried_lo = 0
+  set tried_hi = 0
+  set td_lo = 0
+  set td_hi = 0
+  set interp = 0
+  set streak = 0
+  set side_last = -1
   set ok$k = 1
-  let last = $steps + 2
-  set last = "$&last"
-  let edge_hi = $steps + 1
-  set edge_hi = "$&edge_hi"
-  let step = 0
-  while step < $last
-    set stepv = "$&step"
+  set busy = 1
+  let nread = 0
+  while $busy eq 1
+    set stepv = "$&nread"
+    let rv = $lo_edge + $i*$cell
+    set r = "$&rv"
 
-    * choose the resistance: bisection first, then any bracket edge that never moved
-    set doread = 0
-    if step < $steps
-      let rv = ($lo + $hi)/2
-      set doread = 1
-    end
-    if step eq $steps
-      if $moved_lo eq 0
-        let rv = $lo_edge
-        set doread = 1
-      end
-    end
-    if step eq $edge_hi
-      if $moved_hi eq 0
-        let rv = $hi_edge
-        set doread = 1
-      end
-    end
+    * read the cell
+    alter rcell = $r
+    save v(c0) v(c1) v(c2) v(c3) v(vdd) v(xsense.stb) v($oa) v($ob) v(xsense.xlegd.blr) v(bl0) v(mid)
+    set good = 0
+    set above = 0
+    set tdec = $tread
+    tran 0.2n $tread
 
-    if $doread eq 1
-      set r = "$&rv"
-      alterparam rcell = $r
-      reset
-      save v(c0) v(c1) v(c2) v(c3) v(vdd)
-      set good = 0
-      set above = 0
-      tran 0.2n $tread
-
-      * check the read: finished, settled and in thermometer order
-      let n = length(time)
-      let tend = time[n-1]
-      if tend gt 0.999*$tread
-        let vref = v(vdd)[n-1]
-        let b0 = v(c0)[n-1] gt 0.5*vref
-        let b1 = v(c1)[n-1] gt 0.5*vref
-        let b2 = v(c2)[n-1] gt 0.5*vref
-        let b3 = v(c3)[n-1] gt 0.5*vref
-        let settled = (abs(v(c0)[n-1] - 0.5*vref) gt 0.4*vref) + (abs(v(c1)[n-1] - 0.5*vref) gt 0.4*vref) + (abs(v(c2)[n-1] - 0.5*vref) gt 0.4*vref) + (abs(v(c3)[n-1] - 0.5*vref) gt 0.4*vref)
-        let order = (b1 le b0) + (b2 le b1) + (b3 le b2)
-        if settled eq 4
-          if order eq 3
-            set good = 1
-          end
+    * check the read: finished, settled and in thermometer order
+    let n = length(time)
+    let tend = time[n-1]
+    if tend gt 0.999*$tread
+      let vref = v(vdd)[n-1]
+      let b0 = v(c0)[n-1] gt 0.5*vref
+      let b1 = v(c1)[n-1] gt 0.5*vref
+      let b2 = v(c2)[n-1] gt 0.5*vref
+      let b3 = v(c3)[n-1] gt 0.5*vref
+      let settled = (abs(v(c0)[n-1] - 0.5*vref) gt 0.4*vref) + (abs(v(c1)[n-1] - 0.5*vref) gt 0.4*vref) + (abs(v(c2)[n-1] - 0.5*vref) gt 0.4*vref) + (abs(v(c3)[n-1] - 0.5*vref) gt 0.4*vref)
+      let order = (b1 le b0) + (b2 le b1) + (b3 le b2)
+      if settled eq 4
+        if order eq 3
+          set good = 1
         end
-        let bk = b$k
-        set above = "$&bk"
       end
-      destroy all
+      let bk = b$k
+      set above = "$&bk"
 
-      if $good eq 0
-        echo "threshold $k: read at $r ohm failed or did not settle, no figure"
-        set ok$k = 0
-        let step = $last
+      * time the decision of comparator k from the strobe
+      let strobed = v(xsense.stb) gt 0.5*vref
+      let split = abs(v($oa) - v($ob)) gt 0.5*vref
+      let tdv = vecmin(time + 1 - split) - vecmin(time + 1 - strobed)
+      if tdv lt $tread
+        set tdec = "$&tdv"
+      end
+
+      * measure the series resistance of the data path in the first read at 6.5 kohm
+      if $k eq 1
+        if $stepv eq 0
+          meas tran vblr find v(xsense.xlegd.blr) at=9.5n
+          meas tran vbl find v(bl0) at=9.5n
+          meas tran vmid find v(mid) at=9.5n
+          let icell = (vbl - vmid)/$r
+          let rsv = (vblr - vbl + vmid)/icell
+          set rs = "$&rsv"
+          set have_rs = 1
+        end
+      end
+    end
+    destroy all
+    let nread = nread + 1
+
+    if $good eq 0
+      echo "threshold $k: read at $r ohm failed or did not settle, no figure"
+      set ok$k = 0
+      set busy = 0
+    else
+      let again = $interp*($above eq $side_last)*($streak + 1)
+      set streak = "$&again"
+      let side = $interp*($above + 1) - 1
+      set side_last = "$&side"
+      if $above eq 1
+        echo "threshold $k read $stepv: $r ohm reads high, decided $tdec s after the strobe"
+        set i_hi = $i
+        set hi = $r
+        set td_hi = $tdec
+        set have_hi = 1
       else
-        if $above eq 1
-          echo "threshold $k step $stepv: $r ohm reads high"
+        echo "threshold $k read $stepv: $r ohm reads low, decided $tdec s after the strobe"
+        set i_lo = $i
+        set lo = $r
+        set td_lo = $tdec
+        set have_lo = 1
+      end
+    end
+
+    * choose the next read: the far bracket edge until both sides are seen
+    if $busy eq 1
+      if $have_lo eq 0
+        if $tried_lo eq 1
+          echo "threshold $k: below its bracket, no figure"
+          set ok$k = 0
+          set busy = 0
         else
-          echo "threshold $k step $stepv: $r ohm reads low"
+          set i = 0
+          set tried_lo = 1
         end
-        if step < $steps
-          if $above eq 1
-            set hi = $r
-            set moved_hi = 1
+      else
+        if $have_hi eq 0
+          if $tried_hi eq 1
+            echo "threshold $k: above its bracket, no figure"
+            set ok$k = 0
+            set busy = 0
           else
-            set lo = $r
-            set moved_lo = 1
+            set i = $cells
+            set tried_hi = 1
           end
         else
-          * an edge read must fall on its own side, or the threshold lies outside the bracket
-          if step eq $steps
-            if $above eq 1
-              echo "threshold $k: below its bracket, no figure"
-              set ok$k = 0
-            end
+
+          * interpolate or bisect until one cell is left
+          let gap = $i_hi - $i_lo
+          if gap le 1
+            set busy = 0
           else
-            if $above eq 0
-              echo "threshold $k: above its bracket, no figure"
-              set ok$k = 0
+            if gap le 2
+              let iv = $i_lo + 1
+              set interp = 0
+            else
+              let z = ($td_lo - $td_hi)/$tau + $streak*ln(2)*(2*$side_last - 1)
+              let z = z*(abs(z) le 40) + 40*(z gt 40) - 40*(z lt -40)
+              let iv = $i_lo + floor(gap/(1 + exp(z)) + 0.5)
+              let iv = iv + ($i_lo + 1 - iv)*(iv le $i_lo) - (iv - $i_hi + 1)*(iv ge $i_hi)
+              set interp = 1
             end
+            set i = "$&iv"
           end
         end
       end
     end
-    let step = step + 1
+
+    * stop a search that runs away
+    if $busy eq 1
+      if nread ge $maxreads
+        echo "threshold $k: no bracket within $maxreads reads, no figure"
+        set ok$k = 0
+        set busy = 0
+      end
+    end
   end
   let thr = ($lo + $hi)/2
   set thr$k = "$&thr"
 end
 
-* series resistance of the data path in the settled read of a 6.5 kohm cell
-alterparam rcell = 6500
-reset
-save v(xsense.xlegd.blr) v(bl0) v(mid)
-tran 0.2n 10n
-meas tran vblr find v(xsense.xlegd.blr) at=9.5n
-meas tran vbl find v(bl0) at=9.5n
-meas tran vmid find v(mid) at=9.5n
-let icell = (vbl - vmid)/6500
-let rs = (vblr - vbl + vmid)/icell
-echo "rs_ohm = $&rs"
-
-* report thresholds and their errors against the references
+* report the series resistance, the thresholds and their errors against the references
+if $have_rs eq 1
+  echo "rs_ohm = $rs"
+end
 if $ok0 eq 1
   let t0 = $thr0
   let e0 = 100*(t0/2500 - 1)
