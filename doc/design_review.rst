@@ -36,7 +36,8 @@ means the covering run does not exist yet or misses its limit, and the item stan
        held by MIM capacitors, and every node starts from the same precharge level.
      - Bench ``orders``, row ``read_orders``: reads in the orders U then H, H then U, L then U and
        H then 0 at tt, slow and fast, schematic, with the logic on XSPICE digital gates. All 17
-       reads and holds decode at tt (met); slow and fast run in CI. The read bench runs the same
+       reads and holds decode at tt and at fast; at slow 12 of 17 miss, because the slow corner
+       runs with a trim code that centres no threshold (open). The read bench runs the same
        first eight reads with the logic on transistors and decodes all eight at tt. The extracted
        core and the step bench per comparator are not built (open).
    * - DR-3

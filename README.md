@@ -36,7 +36,7 @@ named bench, except where the row names the CI run.
 |---|---|---|---|---|---|
 | column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | column | met |
 | classification: misclassified reads | 0 at every corner | 0 of 32 at tt, other corners in the CI run only | all | column | open |
-| read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 17 | tt | orders | met at tt |
+| read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 17 at tt and fast, 12 of 17 at slow | tt, fast, slow | orders | open at slow |
 | read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.263 V | tt | read | open |
 | read.idd_ua: VDD current, continuous read | 300 uA at tt | 350.9 uA | tt | read | open |
 | read.access_ns | 6 ns at slow | 7.72 ns | tt | read | open |
