@@ -35,16 +35,16 @@ named bench, except where the row names the CI run.
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
 | column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | column | met |
-| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, other corners in the CI run only | all | column | open |
+| classification: misclassified reads | 0 at every corner | 0 of 32 at tt and sf, 1 at fast, 2 at fs, 18 at slow (CI run) | all | column | open |
 | read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 17 at tt and fast, 12 of 17 at slow | tt, fast, slow | orders | open at slow |
-| read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.263 V | tt | read | open |
+| read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.271 V (0.263 V at tt), CI run | fast | read | open |
 | read.idd_ua: VDD current, continuous read | 300 uA at tt | 350.9 uA | tt | read | open |
-| read.access_ns | 6 ns at slow | 7.72 ns | tt | read | open |
+| read.access_ns | 6 ns at slow | no figure at slow (not finished in 30 minutes), 7.72 ns at tt, CI run | slow | read | open |
 | write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | every corner, 5 and 10 kohm | write | met |
 | write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | every corner, 5 and 10 kohm | write | met |
-| trimmed thresholds, no mismatch | 2 % | -0.12, +0.38, +0.38, +1.88 % (code 8) | tt | offset | met at tt, open at fast |
+| trimmed thresholds, no mismatch | 2 % | -0.12, +0.38, +0.38, +1.88 % at tt (code 8); no value, -7.62, -6.88, +3.37 % at fast, CI run | tt, fast | offset | met at tt, open at fast |
 | series resistance of the data path | 400 ohm at tt | 362.6 ohm | tt | offset | met |
-| offset sigma at each threshold | 2 % over 40 samples | in the CI run | tt | offset | open |
+| offset sigma at each threshold | 2 % over 40 samples | no sigma: 27 to 38 of 40 samples gave no value (outside the 8 % bracket or unsettled), CI run | tt | offset | open |
 | power-up with the flops forced to a write, both supply orders | cell and driver current 0.5 and 0.1 uA, cell unchanged | under 1 nA in the cell and the driver once both supplies are up, cell stays P | tt | powerup | met |
 | model, BIST and flow rows | | not built | | | open |
 
@@ -57,7 +57,7 @@ keeps the logic on transistors for the supply-current row, runs eight reads, and
 1,000 s at tt with xtrtol 7, which gives access 0.27 ns shorter than trtol 1 on the same bench.
 The offset bench takes about 500 s a sample. The column, orders and read benches print their cycle
 count and run time as `cycles`, `run_s` and `run_s_per_cycle`. The last whole CI run on 8 cores
-took 6,493 s, before these benches changed.
+took 4,679 s and ended SIGNOFF OPEN, every failure on the pending list.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
