@@ -94,8 +94,11 @@ means the covering run does not exist yet or misses its limit, and the item stan
        ngspice run time. The column bench took 2,725 s for 97 cycles at tt (28.1 s a cycle, 64
        write cycles and 33 read and idle cycles) and the offset bench about 500 s a sample. A read
        cycle with the logic on transistors costs about 206 CPU s at trtol 1 and 120 to 140 CPU s
-       at xtrtol 7, which the read bench now uses (design note on read bench time). A write cycle
-       has not been timed on its own. The same column bench
+       at xtrtol 7, which the read bench now uses (design note on read bench time). In the column
+       bench at tt the 64 write cycles hold 13,604 of the 29,626 accepted time points and the 32
+       read cycles 15,627, so at an even cost per point a write cycle costs about 20 CPU s and a
+       read cycle about 45 (estimate from column.trace and the run's 2,725 s; 22 and 51 s in the
+       CI run's 3,116 s). The same column bench
        with ``xtrtol`` 7 in place of the forced trtol of 1 stopped at 219 ns (time step too
        small at IREF), so trtol stays at 1. Open: the column bench is above its 25-minute target.
    * - DR-10
