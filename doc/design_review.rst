@@ -96,9 +96,9 @@ means the covering run does not exist yet or misses its limit, and the item stan
        cycle with the logic on transistors costs about 206 CPU s at trtol 1 and 120 to 140 CPU s
        at xtrtol 7, which the read bench now uses (design note on read bench time). In the column
        bench at tt the 64 write cycles hold 13,604 of the 29,626 accepted time points and the 32
-       read cycles 15,627, so at an even cost per point a write cycle costs about 20 CPU s and a
-       read cycle about 45 (estimate from column.trace and the run's 2,725 s; 22 and 51 s in the
-       CI run's 3,116 s). The same column bench
+       read cycles 15,627, so at an even cost per point a write cycle and a
+       read cycle cost about 22 and 51 CPU s in the CI run's 3,116 s (estimate from the points in that
+       run's column.trace; 20 and 45 s when the same count is scaled to the 2,725 s run). The same column bench
        with ``xtrtol`` 7 in place of the forced trtol of 1 stopped at 219 ns (time step too
        small at IREF), so trtol stays at 1. Open: the column bench is above its 25-minute target.
    * - DR-10
