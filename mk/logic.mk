@@ -15,7 +15,7 @@ LOGIC_PYTHON  ?= python3
 rtl: $(LOGIC_BUILD)/column_control.spice $(LOGIC_BUILD)/column_control.xspice
 
 # the same gate netlist on XSPICE digital gates, for the co-simulated column bench
-$(LOGIC_BUILD)/column_control.xspice: $(LOGIC_BUILD)/column_control.v rtl/netlist_xspice.py
+$(LOGIC_BUILD)/column_control.xspice: $(LOGIC_BUILD)/column_control.v rtl/netlist_xspice.py rtl/netlist_spice.py
 	$(LOGIC_PYTHON) rtl/netlist_xspice.py $< --top column_control --out $@
 
 $(LOGIC_BUILD)/cell_stubs.v: rtl/netlist_spice.py

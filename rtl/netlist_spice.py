@@ -74,24 +74,29 @@ def spice_name(net):
     return match.group(1) if match.group(2) is None else f"{match.group(1)}_{match.group(2)}"
 
 
-def read_verilog_cells(path):
-    """Return [(type, name, {pin: net})] in file order."""
-    text = read_text(path)
-    body = re.search(r"\bmodule\s+\w+\s*\(.*?\);(.*)\bendmodule", text, re.S)
-    if not body:
-        raise NetlistError(f"{path}: no module")
+def parse_verilog_cells(body, where):
+    """Return [(type, name, {pin: net})] of a module body, in file order."""
     cells = []
     pattern = r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\);"
-    for cell_type, name, pins in re.findall(pattern, body.group(1), re.M | re.S):
+    for cell_type, name, pins in re.findall(pattern, body, re.M | re.S):
         if cell_type in ("input", "output", "inout", "wire", "assign"):
             continue
         connections = dict(re.findall(r"\.(\w+)\(([^()]*)\)", pins))
         if not connections:
             raise NetlistError(f"{name}: no named connections")
         cells.append((cell_type, name, connections))
-    if re.search(r"^\s*assign\b", body.group(1), re.M):
-        raise NetlistError(f"{path}: assign left in the netlist (port tied to port or constant)")
+    if re.search(r"^\s*assign\b", body, re.M):
+        raise NetlistError(f"{where}: assign left in the netlist (port tied to port or constant)")
     return cells
+
+
+def read_verilog_cells(path):
+    """Return [(type, name, {pin: net})] in file order."""
+    text = read_text(path)
+    body = re.search(r"\bmodule\s+\w+\s*\(.*?\);(.*)\bendmodule", text, re.S)
+    if not body:
+        raise NetlistError(f"{path}: no module")
+    return parse_verilog_cells(body.group(1), path)
 
 
 def read_yosys_spice(path, top):

@@ -15,6 +15,8 @@ import argparse
 import re
 import sys
 
+from netlist_spice import NetlistError, parse_verilog_cells, spice_name
+
 # kit cell -> list of (model, inputs, output) per primitive; '~' inverts an input,
 # '@' names a node inside the cell. Functions from the kit's Verilog models.
 GATES = {
@@ -65,26 +67,12 @@ MODELS = """\
 .model g_low d_pulldown(load=0)"""
 
 
-class NetlistError(Exception):
-    pass
-
-
-def node(net):
-    """Verilog net -> XSPICE node: net_0[9] -> net_0_9."""
-    net = net.strip()
-    if not re.fullmatch(r"[A-Za-z_]\w*(\[\d+\])?", net):
-        raise NetlistError(f"net {net!r} is not a plain net or bus bit")
-    return net.replace("[", "_").replace("]", "")
-
-
 def read_module(text, top):
     match = re.search(r"\bmodule\s+%s\s*\((.*?)\);(.*?)\bendmodule" % re.escape(top), text, re.S)
     if not match:
         raise NetlistError(f"no module {top}")
     header = [name.strip() for name in match.group(1).split(",") if name.strip()]
     body = match.group(2)
-    if re.search(r"^\s*assign\b", body, re.M):
-        raise NetlistError("assign statements are not mapped; write the netlist with only cells")
     widths = {}
     for _, rng, name in re.findall(r"^\s*(input|output)\s+(\[\d+:\d+\])?\s*(\w+)\s*;", body, re.M):
         if rng:
@@ -102,7 +90,7 @@ def read_module(text, top):
             hi, lo = widths[name]
             step = -1 if hi >= lo else 1
             pins += [f"{name}_{i}" for i in range(hi, lo + step, step)]
-    cells = re.findall(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", body, re.S | re.M)
+    cells = parse_verilog_cells(body, top)
     if not cells:
         raise NetlistError(f"module {top} has no kit cells")
     return pins, cells
@@ -120,9 +108,9 @@ def convert(text, top, subckt):
     pins, cells = read_module(text, top)
     lines = [f"* {subckt}: {top} on XSPICE digital gates, written by rtl/netlist_xspice.py",
              f".subckt {subckt} " + " ".join(pins), MODELS]
-    for typ, inst, body in cells:
-        conns = {pin: node(net) for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", body)}
-        base = re.sub(r"_\d+$", "", typ[len("sg13g2_"):])
+    for typ, inst, connections in cells:
+        conns = {pin: spice_name(net) for pin, net in connections.items()}
+        base = re.sub(r"_\d+$", "", typ[len("sg13g2_"):]) if typ.startswith("sg13g2_") else typ
         name = "a" + re.sub(r"\W", "_", inst)
         used = set()
         if base in GATES:

@@ -67,29 +67,24 @@ class Convert(unittest.TestCase):
         text = netlist_xspice.convert(swapped, "top", "g")
         self.assertIn(".subckt g z_1 z_0 y a_1 a_0 clk\n", text)
 
+    def assert_fails(self, text, message, top="top"):
+        with self.assertRaisesRegex(netlist_xspice.NetlistError, message):
+            netlist_xspice.convert(text, top, "g")
+
     def test_unknown_cell_fails(self):
-        bad = VERILOG.replace("sg13g2_nor2b_1", "sg13g2_mux2_1")
-        with self.assertRaisesRegex(netlist_xspice.NetlistError, "no XSPICE mapping"):
-            netlist_xspice.convert(bad, "top", "g")
+        self.assert_fails(VERILOG.replace("sg13g2_nor2b_1", "sg13g2_mux2_1"), "no XSPICE mapping")
 
     def test_missing_pin_fails(self):
-        bad = VERILOG.replace("    .B1(clk),\n", "")
-        with self.assertRaisesRegex(netlist_xspice.NetlistError, "B1 is not connected"):
-            netlist_xspice.convert(bad, "top", "g")
+        self.assert_fails(VERILOG.replace("    .B1(clk),\n", ""), "B1 is not connected")
 
     def test_extra_pin_fails(self):
-        bad = VERILOG.replace(".B_N(a[1]),", ".B_N(a[1]),\n    .C(a[1]),")
-        with self.assertRaisesRegex(netlist_xspice.NetlistError, "not mapped"):
-            netlist_xspice.convert(bad, "top", "g")
+        self.assert_fails(VERILOG.replace(".B_N(a[1]),", ".B_N(a[1]),\n    .C(a[1]),"), "not mapped")
 
     def test_assign_fails(self):
-        bad = VERILOG.replace("endmodule", "  assign z[0] = y;\nendmodule")
-        with self.assertRaisesRegex(netlist_xspice.NetlistError, "assign"):
-            netlist_xspice.convert(bad, "top", "g")
+        self.assert_fails(VERILOG.replace("endmodule", "  assign z[0] = y;\nendmodule"), "assign")
 
     def test_missing_module_fails(self):
-        with self.assertRaisesRegex(netlist_xspice.NetlistError, "no module"):
-            netlist_xspice.convert(VERILOG, "other", "g")
+        self.assert_fails(VERILOG, "no module", top="other")
 
     def test_missing_file_exits_nonzero(self):
         with tempfile.TemporaryDirectory() as folder:
