@@ -90,7 +90,8 @@ save v(dout) v(fl) v(fu) v(fh) v(vdd) v(vddh) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9)
 tran 1n 670n
 rusage all
 
-* access: word line at half VDDH to the last change of a flag at half VDD
+* access: word line at half VDDH to the last change of an output at half VDD
+* U and H differ in DOUT as well as in FU and FH, so DOUT is timed in those reads too.
 let fhh = v(fh) - v(vdd)/2
 let fuh = v(fu) - v(vdd)/2
 let flh = v(fl) - v(vdd)/2
@@ -105,13 +106,15 @@ let wl0h = v(wl0) - v(vddh)/2
 meas tran wl_a when wl9h=0 rise=1 from=520n to=540n
 meas tran fh_a when fhh=0 cross=last from=520n to=540n
 meas tran fu_a when fuh=0 cross=last from=520n to=540n
-let acc_a = max(fh_a, fu_a) - wl_a
+meas tran do_a when douth=0 cross=last from=520n to=540n
+let acc_a = max(max(fh_a, fu_a), do_a) - wl_a
 
 * measure H then U
 meas tran wl_b when wl6h=0 rise=1 from=540n to=560n
 meas tran fh_b when fhh=0 cross=last from=540n to=560n
 meas tran fu_b when fuh=0 cross=last from=540n to=560n
-let acc_b = max(fh_b, fu_b) - wl_b
+meas tran do_b when douth=0 cross=last from=540n to=560n
+let acc_b = max(max(fh_b, fu_b), do_b) - wl_b
 
 * measure U then L
 meas tran wl_c when wl5h=0 rise=1 from=560n to=580n
@@ -129,7 +132,8 @@ let acc_d = max(fl_d, fu_d) - wl_d
 meas tran wl_e when wl9h=0 rise=1 from=600n to=620n
 meas tran fh_e when fhh=0 cross=last from=600n to=620n
 meas tran fu_e when fuh=0 cross=last from=600n to=620n
-let acc_e = max(fh_e, fu_e) - wl_e
+meas tran do_e when douth=0 cross=last from=600n to=620n
+let acc_e = max(max(fh_e, fu_e), do_e) - wl_e
 
 * measure H then 0
 meas tran wl_f when wl0h=0 rise=1 from=620n to=640n

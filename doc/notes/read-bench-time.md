@@ -35,7 +35,7 @@ trtol to 1, which more than doubles the time points of every cycle.
 
 The bench now runs eight read cycles after its start-up and stops at 670 ns. They are the orders
 U then H, H then U, U then L, L then U, U then H and H then 0, after a first read of U, and a read
-of the AP cell last. Access is the largest of the seven timed reads, the read voltage is taken on
+of the AP cell last. Access is the largest of the seven timed reads, each timed to the last change of any output (DOUT included, since U and H differ in it; the run at tt after adding it gave the same 7.72 ns, with DOUT never the last output), the read voltage is taken on
 the P and AP cells, and the supply current is the mean over all eight reads. The W1 into the H
 cell, the reads after it and the illegal enable combinations moved to the read orders bench, which
 runs the logic on XSPICE gates.
