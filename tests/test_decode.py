@@ -149,38 +149,83 @@ class DecodeTest(unittest.TestCase):
 
 
 class CollectTest(unittest.TestCase):
-    def log(self, text):
-        folder = tempfile.mkdtemp()
+    def log(self, text, folder=None):
+        folder = folder or tempfile.mkdtemp()
         path = os.path.join(folder, "run.log")
         with open(path, "w") as f:
             f.write(text)
         return path
 
+    def sweep(self, logs):
+        # one run folder per corner, as signoff sim writes them
+        runs = tempfile.mkdtemp()
+        out = tempfile.mkdtemp()
+        for corner, text in logs.items():
+            folder = os.path.join(runs, f"{corner}_temp_27.0_vdd_1.2_vddh_3.3")
+            os.makedirs(folder)
+            self.log(text, folder)
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+            status = collect.main(runs, out)
+        return status, out
+
     def test_known_log(self):
         text = "crossing_t0 = 7\ncrossing_t1 = 9\ncrossing_t2 = 12\ncrossing_t3 = 2\n"
-        self.assertEqual(collect.parse(self.log(text)), [7, 9, 12, 2, 10])
+        self.assertEqual(collect.parse(self.log(text)), [7, 9, 12, 2])
+        self.assertEqual(collect.choose([7, 9, 12, 2]), 10)
 
     def test_inner_thresholds_in_either_order(self):
         # the two inner crossings give the same code whichever is higher
-        self.assertEqual(collect.choose([0, 6, 11, 16]), 8)
-        self.assertEqual(collect.choose([16, 11, 6, 0]), 8)
+        self.assertEqual(collect.choose([5, 6, 11, 9]), 8)
+        self.assertEqual(collect.choose([9, 11, 6, 5]), 8)
 
-    def test_code_is_clamped(self):
-        self.assertEqual(collect.choose([16, 16, 16, 16]), 15)
-        self.assertEqual(collect.choose([0, 0, 1, 0]), 0)
+    def test_spare_codes(self):
+        self.assertEqual(collect.misses([2, 7, 8, 13]), [])
+        self.assertEqual(collect.misses([1, 7, 8, 14]), ["t0 at 1", "t3 at 14"])
+        self.assertEqual(collect.misses([14, 7, 8, 1]), ["t0 at 14", "t3 at 1"])
+        self.assertEqual(collect.misses([7, 16, 0, 7]), ["t1 at 16", "t2 at 0"])
 
-    def test_missing_inner_crossing_fails(self):
+    def test_missing_crossing_fails(self):
         with self.assertRaises(ValueError):
-            collect.parse(self.log("crossing_t0 = 7\ncrossing_t1 = 8\n"))
+            collect.parse(self.log("crossing_t0 = 7\ncrossing_t1 = 8\ncrossing_t2 = 8\n"))
 
-    def test_missing_outer_crossing_is_recorded(self):
-        text = "crossing_t0 = 7\ncrossing_t1 = 6\ncrossing_t2 = 5\n"
-        self.assertEqual(collect.parse(self.log(text)), [7, 6, 5, None, 5])
+    def test_garbled_crossing_fails(self):
+        for text in ("crossing_t2 = 17\n", "crossing_t2 = 7.5\n", "crossing_t2 = seven\n",
+                     "crossing_t2 = 8\ncrossing_t2 = 8\n"):
+            with self.subTest(text=text), self.assertRaises(ValueError):
+                collect.parse(self.log("crossing_t0 = 7\ncrossing_t1 = 8\ncrossing_t3 = 7\n" + text))
 
-    def test_crossing_out_of_range_fails(self):
-        text = "crossing_t0 = 7\ncrossing_t1 = 9\ncrossing_t2 = 17\ncrossing_t3 = 12\n"
-        with self.assertRaises(ValueError):
-            collect.parse(self.log(text))
+    def test_sweep_writes_codes(self):
+        good = "crossing_t0 = 7\ncrossing_t1 = 8\ncrossing_t2 = 9\ncrossing_t3 = 6\n"
+        logs = {corner: good for corner in collect.PROCESS}
+        logs["slow"] = "crossing_t0 = 3\ncrossing_t1 = 4\ncrossing_t2 = 4\ncrossing_t3 = 5\n"
+        status, out = self.sweep(logs)
+        self.assertEqual(status, 0)
+        with open(os.path.join(out, "codes.inc")) as f:
+            self.assertIn("code_tt=8 code_ss=4 code_ff=8", f.read())
+
+    def test_sweep_outside_range_fails_but_records(self):
+        good = "crossing_t0 = 7\ncrossing_t1 = 8\ncrossing_t2 = 9\ncrossing_t3 = 6\n"
+        logs = {corner: good for corner in collect.PROCESS}
+        logs["fast"] = "crossing_t0 = 15\ncrossing_t1 = 13\ncrossing_t2 = 13\ncrossing_t3 = 12\n"
+        status, out = self.sweep(logs)
+        self.assertEqual(status, 1)
+        with open(os.path.join(out, "codes.csv")) as f:
+            self.assertIn("ff,15,13,13,12,13,t0 at 15", f.read())
+
+    def test_sweep_without_a_crossing_writes_nothing(self):
+        good = "crossing_t0 = 7\ncrossing_t1 = 8\ncrossing_t2 = 9\ncrossing_t3 = 6\n"
+        logs = {corner: good for corner in collect.PROCESS}
+        logs["sf"] = "threshold 0: read at code 3 failed or did not settle\n" + good.split("\n", 1)[1]
+        status, out = self.sweep(logs)
+        self.assertEqual(status, 2)
+        self.assertEqual(os.listdir(out), [])
+
+    def test_sweep_missing_corner_fails(self):
+        good = "crossing_t0 = 7\ncrossing_t1 = 8\ncrossing_t2 = 9\ncrossing_t3 = 6\n"
+        logs = {corner: good for corner in collect.PROCESS if corner != "fs"}
+        status, out = self.sweep(logs)
+        self.assertEqual(status, 2)
+        self.assertEqual(os.listdir(out), [])
 
 
 if __name__ == "__main__":

@@ -6,10 +6,15 @@ The sweep runs benches/trim.sp at 27 C, 1.2 V and VDDH 3.3 V with each corner's 
 through 'signoff sim signoff/unasense.toml trim'. Each run prints the crossing code of every
 threshold: the first code at which the reference resistance no longer reads as above the
 threshold, so the threshold sits at its reference between that code and the one below.
+Code 16 means that no code of the range reached the threshold.
+
+Every crossing must lie between codes 2 and 13, so that two codes are spare at either end.
+A sweep that gives no crossing for a threshold (a failed or unsettled read) gives its corner
+no code, and then nothing is written. A crossing outside codes 2 to 13 is written with the
+corner's misses and makes the collection fail.
 
 The chosen code centres the two inner thresholds (1.3 RP and 1.6 RP), whose margins to the
-U cell and to a hot AP cell are about 10 percent. The outer thresholds have margins of about
-40 percent and are only printed.
+U cell and to a hot AP cell are about 10 percent.
 """
 import glob
 import os
@@ -18,59 +23,82 @@ import sys
 
 PROCESS = {"tt": "tt", "slow": "ss", "fast": "ff", "sf": "sf", "fs": "fs"}
 RUNS = "build/signoff/unasense.sim.trim/spec/trim"
+NAMES = ["crossing_t0", "crossing_t1", "crossing_t2", "crossing_t3"]
+LOWEST, HIGHEST = 2, 13
 
 
 def parse(log):
+    """Four crossing codes of one sweep log."""
     figures = {}
     for line in open(log):
-        match = re.match(r"^(crossing_t[0-3]) = (-?\d+(?:\.\d*)?)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    want = ["crossing_t0", "crossing_t1", "crossing_t2", "crossing_t3"]
-    missing = [name for name in want[1:3] if name not in figures]
-    if missing:
-        raise ValueError(f"{log}: no {', '.join(missing)}")
-    crossings = []
-    for name in want:
-        value = figures.get(name)
-        if value is None:
-            # An outer crossing that the sweep did not reach is recorded as missing.
-            print(f"trim: {log}: no {name}, recorded as missing", file=sys.stderr)
-            crossings.append(None)
+        match = re.match(r"^(crossing_t[0-3])\s*=\s*(\S+)\s*$", line)
+        if not match:
             continue
+        name, text = match.groups()
+        if name in figures:
+            raise ValueError(f"{log}: {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{log}: {name} = {text} is not a number") from None
         if value != int(value) or not 0 <= value <= 16:
-            raise ValueError(f"{log}: crossing {value} is not a code from 0 to 16")
-        crossings.append(int(value))
-    return crossings + [choose(crossings)]
+            raise ValueError(f"{log}: {name} = {text} is not a code from 0 to 16")
+        figures[name] = int(value)
+    missing = [name for name in NAMES if name not in figures]
+    if missing:
+        raise ValueError(f"{log}: no {', '.join(missing)} (the read failed or did not settle)")
+    return [figures[name] for name in NAMES]
+
+
+def misses(crossings):
+    """Thresholds whose crossing leaves fewer than two spare codes."""
+    return [f"t{k} at {code}" for k, code in enumerate(crossings)
+            if not LOWEST <= code <= HIGHEST]
 
 
 def choose(crossings):
     """Code that puts the inner thresholds nearest their references."""
-    inner = crossings[1] + crossings[2]
-    return max(0, min(15, inner // 2))
+    return (crossings[1] + crossings[2]) // 2
 
 
 def main(runs=RUNS, out="trim"):
     rows = {}
+    failed = False
     for corner, process in PROCESS.items():
         logs = glob.glob(os.path.join(runs, f"{corner}_temp_27*", "run.log"))
         if len(logs) != 1:
             print(f"trim: expected one sweep log for {corner}, found {len(logs)}", file=sys.stderr)
-            return 2
+            failed = True
+            continue
         try:
-            rows[process] = parse(logs[0])
+            crossings = parse(logs[0])
         except (OSError, ValueError) as err:
-            print(f"trim: {err}", file=sys.stderr)
-            return 2
-        print(f"{process}: crossings {rows[process][:4]}, code {rows[process][4]}")
+            print(f"trim: {process}: no code, {err}", file=sys.stderr)
+            failed = True
+            continue
+        outside = misses(crossings)
+        code = choose(crossings)
+        rows[process] = crossings + [code, " ".join(outside)]
+        print(f"trim: {process}: crossings t0 {crossings[0]}, t1 {crossings[1]}, "
+              f"t2 {crossings[2]}, t3 {crossings[3]}, code {code}"
+              + (f", outside codes {LOWEST} to {HIGHEST}: {', '.join(outside)}" if outside else ""))
+    if failed:
+        print("trim: a corner has no code, so trim/codes.csv and trim/codes.inc are left as they were",
+              file=sys.stderr)
+        return 2
+
     with open(os.path.join(out, "codes.csv"), "w") as f:
         f.write("# generated by make trim (benches/trim.sp, trim/collect.py)\n")
-        f.write("process,crossing_t0,crossing_t1,crossing_t2,crossing_t3,code\n")
+        f.write("process,crossing_t0,crossing_t1,crossing_t2,crossing_t3,code,outside\n")
         for process, row in rows.items():
-            f.write(process + "," + ",".join("" if x is None else str(x) for x in row) + "\n")
+            f.write(process + "," + ",".join(str(x) for x in row) + "\n")
     with open(os.path.join(out, "codes.inc"), "w") as f:
         f.write("* generated by make trim (benches/trim.sp, trim/collect.py) from trim/codes.csv\n")
         f.write(".param " + " ".join(f"code_{p}={row[4]}" for p, row in rows.items()) + "\n")
+    if any(row[5] for row in rows.values()):
+        print(f"trim: FAIL, a crossing lies outside codes {LOWEST} to {HIGHEST}", file=sys.stderr)
+        return 1
+    print("trim: every crossing between codes 2 and 13")
     return 0
 
 
