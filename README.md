@@ -72,7 +72,9 @@ make column            # builds everything, then simulates the column bench at t
 ```
 
 `make test` is the test command that `.ci/run` calls. `make trim` repeats the trim sweep of every
-process corner at 27 C and 1.2 V and rewrites `trim/codes.csv` and `trim/codes.inc`.
+process corner at 27 C and 1.2 V and rewrites `trim/codes.csv` and `trim/codes.inc`. It fails when
+a crossing lies outside codes 2 to 13, and writes nothing when a corner's sweep gives no crossing
+for a threshold.
 
 The project needs the tools of this machine: ngspice with OSDI and d_cosim, xschem, OpenVAF, Icarus
 Verilog, Yosys and OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
