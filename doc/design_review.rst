@@ -263,8 +263,8 @@ misses its limit, and the item stands in ``signoff/pending``.
        tt it read the 0 cell of row 0 as L in the first read after each burst of writes (2 of 32
        reads, with the present write driver and with one that compensates its reference line's
        charge), when VPRE and VCLAMP start about 20 and 12 mV above their level in the reads that
-       follow, and the read bench at tt stopped at 588 ns (time step too small at IREF), so it is
-       not in the column yet.
+       follow, and with the present write driver the read bench at tt stopped at 588 ns (time step
+       too small at IREF), so it is not in the column yet.
    * - R2-1
      - Pins that change just after the rising edge cut a read off when the live pin falls, and
        shorten a two-cycle write, so the discharge half cycle is lost.
