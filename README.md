@@ -57,7 +57,8 @@ keeps the logic on transistors for the supply-current row, runs eight reads, and
 1,000 s at tt with xtrtol 7, which gives access 0.27 ns shorter than trtol 1 on the same bench.
 The offset bench takes about 500 s a sample. The column, orders and read benches print their cycle
 count and run time as `cycles`, `run_s` and `run_s_per_cycle`. The last whole CI run on 8 cores
-took 4,679 s and ended SIGNOFF OPEN, every failure on the pending list.
+took 3,956 s and ended SIGNOFF OPEN, every failure on the pending list, with the same figures as
+the run before it.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
