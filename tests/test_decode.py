@@ -220,6 +220,15 @@ class CollectTest(unittest.TestCase):
         self.assertEqual(status, 2)
         self.assertEqual(os.listdir(out), [])
 
+    def test_sweep_code_past_the_range_writes_nothing(self):
+        # inner crossings at 16 would give code 16, which the four trim bits wrap to 0
+        good = "crossing_t0 = 7\ncrossing_t1 = 8\ncrossing_t2 = 9\ncrossing_t3 = 6\n"
+        logs = {corner: good for corner in collect.PROCESS}
+        logs["fast"] = "crossing_t0 = 16\ncrossing_t1 = 16\ncrossing_t2 = 16\ncrossing_t3 = 16\n"
+        status, out = self.sweep(logs)
+        self.assertEqual(status, 2)
+        self.assertEqual(os.listdir(out), [])
+
     def test_sweep_missing_corner_fails(self):
         good = "crossing_t0 = 7\ncrossing_t1 = 8\ncrossing_t2 = 9\ncrossing_t3 = 6\n"
         logs = {corner: good for corner in collect.PROCESS if corner != "fs"}

@@ -9,8 +9,8 @@ threshold, so the threshold sits at its reference between that code and the one 
 Code 16 means that no code of the range reached the threshold.
 
 Every crossing must lie between codes 2 and 13, so that two codes are spare at either end.
-A sweep that gives no crossing for a threshold (a failed or unsettled read) gives its corner
-no code, and then nothing is written. A crossing outside codes 2 to 13 is written with the
+A sweep that gives no crossing for a threshold (a failed or unsettled read), or whose inner
+crossings give a code outside 0 to 15, gives its corner no code, and then nothing is written. A crossing outside codes 2 to 13 is written with the
 corner's misses and makes the collection fail.
 
 The chosen code centres the two inner thresholds (1.3 RP and 1.6 RP), whose margins to the
@@ -78,6 +78,12 @@ def main(runs=RUNS, out="trim"):
             continue
         outside = misses(crossings)
         code = choose(crossings)
+        if not 0 <= code <= 15:
+            # Code 16 would wrap to code 0 in the four trim bits.
+            print(f"trim: {process}: no code, the inner crossings {crossings[1]} and {crossings[2]} "
+                  f"give code {code}, outside 0 to 15", file=sys.stderr)
+            failed = True
+            continue
         rows[process] = crossings + [code, " ".join(outside)]
         print(f"trim: {process}: crossings t0 {crossings[0]}, t1 {crossings[1]}, "
               f"t2 {crossings[2]}, t3 {crossings[3]}, code {code}"
