@@ -5,7 +5,7 @@ LOGIC_KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_RTL     := rtl/column_control.sv
 LOGIC_TB      := tb/column_control_tb.sv
 LOGIC_SEEDS   := 1 2 3 4
-LOGIC_PORTS   := clk ra[3:0] ca[3:0] re w0 w1 ww trim[3:0] cmp[3:0] \
+LOGIC_PORTS   := clk ra[3:0] ca[3:0] re w0 w1 ww trim[3:0] cmp[3:0] wl_go \
                  wl_en[15:0] cs_en[15:0] iso_en ret_en sense_en wr0_on wr1_on \
                  wr_weak wr_dis trim_q[3:0] dout fl fu fh
 LOGIC_PYTHON  ?= python3

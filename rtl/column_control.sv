@@ -10,6 +10,7 @@ module column_control (
     input  logic        ww,
     input  logic [3:0]  trim,
     input  logic [3:0]  cmp,
+    input  logic        wl_go,
     output logic [15:0] wl_en,
     output logic [15:0] cs_en,
     output logic        iso_en,
@@ -118,7 +119,10 @@ module column_control (
   // A latch output only changes while clock is low and a flop output only
   // after the rising edge, so clock always switches first and no term can
   // pulse. Do not merge other logic into these gates.
-  assign wl_en    = (row_l & {16{clock}}) | row_q;
+  // A read's word line waits for wl_go from the strobe, which rises once the
+  // column switch and precharge have settled the bit line, and falls with
+  // sense_en.
+  assign wl_en    = (row_l & {16{clock & wl_go}}) | row_q;
   assign cs_en    = (col_l & {16{clock}}) | col_q;
   assign iso_en   = read_l & clock;
   assign ret_en   = read_l & clock;

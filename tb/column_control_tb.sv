@@ -17,6 +17,7 @@ module column_control_tb;
   logic        ww = 1'b0;
   logic [3:0]  trim = '0;
   logic [3:0]  cmp = '0;
+  logic        wl_go = 1'b0;
   wire  [15:0] wl_en;
   wire  [15:0] cs_en;
   wire         iso_en;
@@ -33,6 +34,16 @@ module column_control_tb;
   wire         fh;
 
   column_control dut (.*);
+
+  // Model the strobe
+  // wl_go follows sense_en, late on the rising edge as the strobe's word-line tap and
+  // early on the falling edge.
+  localparam realtime WL_GO_DELAY = 1.2;
+  always @(sense_en) begin
+    if (sense_en) wl_go <= #(WL_GO_DELAY) 1'b1;
+    else wl_go <= #0.1 1'b0;
+  end
+
 
   // Count every enable transition
   wire [ENABLES-1:0] enables = {wl_en, cs_en, iso_en, ret_en, sense_en, wr0_on, wr1_on, wr_weak, wr_dis};
@@ -57,6 +68,13 @@ module column_control_tb;
   logic [ENABLES-1:0] previous_expected;
   bit          counting = 0;
 
+  // Check that a read's word line waits for wl_go
+  always @(posedge sense_en) begin
+    #(WL_GO_DELAY - 0.2);
+    if (|wl_en && kind == READ) fail($sformatf("word line up %0.1f ns after the read's edge, before wl_go",
+                                               WL_GO_DELAY - 0.2));
+  end
+
   function automatic string name_of(int index);
     if (index >= 23) return $sformatf("wl_en[%0d]", index - 23);
     if (index >= 7) return $sformatf("cs_en[%0d]", index - 7);
@@ -72,6 +90,8 @@ module column_control_tb;
     endcase
   endfunction
 
+  // A read of the row that the write before it held drops its word line until wl_go, so
+  // that line changes twice in the read's high half.
   function automatic logic [ENABLES-1:0] expected_enables(bit high_half);
     logic [15:0] lines;
     logic [15:0] switches;
@@ -125,7 +145,9 @@ module column_control_tb;
         if (actual[index] !== expected[index])
           fail($sformatf("%s is %b, expected %b (%s half)", name_of(index), actual[index],
                          expected[index], high_half ? "high" : "low"));
-        else if (counting && changes[index] != (expected[index] != previous_expected[index]))
+        else if (counting && changes[index] != (expected[index] != previous_expected[index])
+                 && !(index >= 23 && kind == READ && high_half && previous_expected[index]
+                      && changes[index] == 2))
           fail($sformatf("%s changed %0d times in the %s half", name_of(index), changes[index],
                          high_half ? "high" : "low"));
       end
