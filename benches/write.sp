@@ -30,16 +30,16 @@ xi5 sel sel_n vdd 0 sg13g2_inv_1
 xi6 retin ret_n vdd 0 sg13g2_inv_1
 
 * word-line and gate drivers
-xcs sel cs vdd vddh 0 wl_driver
-xwl sel wl vdd vddh 0 wl_driver
-xrt retin ret vdd vddh 0 wl_driver
+xcs sel cs csb vdd vddh 0 wl_driver
+xwl sel wl wlb vdd vddh 0 wl_driver
+xrt retin ret retb vdd vddh 0 wl_driver
 
 * write driver, selected column and one cell with rload for the MTJ
 xdrv blc slc vbn w0on w1on weak dis vdd vddhw 0 write_driver
-xcol bl sl blc slc cs 0 col_select
+xcol bl sl blc slc cs csb 0 col_select
 rmtj bl mid {rload}
 vmeas mid drain 0
-xacc drain wl sl 0 sg13_hv_nmos w=12u l=0.45u ng=2 m=1
+xacc drain wl sl 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xret slc ret 0 read_return
 
 .options method=gear reltol=1e-4

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {STT-MRAM bit cell} -240 -260 0 0 0.4 0.4 {}
-T {w=12u: about 120 ohm on at WL = 3.3 V, tt} 40 30 0 0 0.2 0.2 {}
+T {w=4u: about 360 ohm on at WL = 3.3 V, tt, sized for the write current} 40 30 0 0 0.2 0.2 {}
 T {wire load: via stack to the MTJ bottom electrode} 140 -90 0 0 0.2 0.2 {}
 T {BL to SL writes 0 (P)} 40 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -220 -200 0 0 {name=p1 lab=BL}
@@ -18,8 +18,8 @@ N 0 -60 0 -30 {lab=bottom}
 C {lab_pin.sym} 0 -60 2 0 {name=l6 lab=bottom}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M1
 l=0.45u
-w=12u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
