@@ -52,12 +52,12 @@ C {lab_pin.sym} 1220 490 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1220 460 0 1 {name=l28 lab=VSS}
 T {holds nb low while VDD is off, so out powers up low} 1240 500 0 0 0.2 0.2 {}
 T {output} -60 730 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 820 0 0 {name=MP3 w=10u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 820 0 0 {name=MP3 w=5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 790 0 1 {name=l29 lab=VDDH}
 C {lab_pin.sym} -20 820 0 0 {name=l30 lab=outb}
 C {lab_pin.sym} 20 850 0 1 {name=l31 lab=out}
 C {lab_pin.sym} 20 820 0 1 {name=l32 lab=VDDH}
-T {16 access gates in 0.5 ns at slow} 40 860 0 0 0.2 0.2 {}
+T {16 access gates in about 1 ns, slow enough that the word-line edge does not lift the cell} 40 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 820 0 0 {name=MN3 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 790 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 280 820 0 0 {name=l34 lab=outb}
