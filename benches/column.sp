@@ -9,9 +9,12 @@ unasense column bench
 .param trim_bit2={floor(trim_code/4)-2*floor(trim_code/8)}
 .param trim_bit3={floor(trim_code/8)-2*floor(trim_code/16)}
 
-* supplies, ramped from zero so that the operating point is trivial
-vdd VDD 0 pwl(0 0 10n {vdd})
-vddh VDDH 0 pwl(0 0 10n {vddh})
+* supplies at full value from the start
+* The transient starts from every node at VSS (uic), so the column powers up under full
+* supplies; a ramp from zero crawled through the low-supply region at -40 C. The bias lines
+* settle within 400 ns, before the first read.
+vdd VDD 0 {vdd}
+vddh VDDH 0 {vddh}
 
 * bench reference current, 10 Mohm source impedance
 iref VDDH IREF 10u
@@ -42,9 +45,9 @@ xib_tr3 TRIM3 b_tr3 VDD 0 sg13g2_inv_1
 .include $ROOT/build/rtl/column_control.xspice
 .model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model dacq dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-aadc [ c3 c2 c1 c0 TRIM3 TRIM2 TRIM1 TRIM0 ] [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 ] adc
+aadc [ c3 c2 c1 c0 wl_go TRIM3 TRIM2 TRIM1 TRIM0 ] [ q_c3 q_c2 q_c1 q_c0 q_wl_go q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 ] adc
 xctl d_clk d_ra3 d_ra2 d_ra1 d_ra0 d_ca3 d_ca2 d_ca1 d_ca0 d_re d_w0 d_w1 d_ww
-+ q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_c3 q_c2 q_c1 q_c0
++ q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_c3 q_c2 q_c1 q_c0 q_wl_go
 + e_wl_en15 e_wl_en14 e_wl_en13 e_wl_en12 e_wl_en11 e_wl_en10 e_wl_en9 e_wl_en8
 + e_wl_en7 e_wl_en6 e_wl_en5 e_wl_en4 e_wl_en3 e_wl_en2 e_wl_en1 e_wl_en0
 + e_cs_en15 e_cs_en14 e_cs_en13 e_cs_en12 e_cs_en11 e_cs_en10 e_cs_en9 e_cs_en8
@@ -113,7 +116,7 @@ xbuf_FH FH f_FH VDD 0 sg13g2_buf_1
 xcore wl_en0 wl_en1 wl_en2 wl_en3 wl_en4 wl_en5 wl_en6 wl_en7 wl_en8 wl_en9 wl_en10 wl_en11 wl_en12
 + wl_en13 wl_en14 wl_en15 cs_en0 cs_en1 cs_en2 cs_en3 cs_en4 cs_en5 cs_en6 cs_en7 cs_en8 cs_en9
 + cs_en10 cs_en11 cs_en12 cs_en13 cs_en14 cs_en15 iso_en ret_en sense_en wr0_on wr1_on wr_weak wr_dis
-+ trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 IREF WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 wl_go IREF WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 BL0 BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL SL0 SLL SLL SLL
 + SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL VDD VDDH 0 column_core
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 SL0 BLL SLL 0 bench_array
@@ -125,19 +128,22 @@ xload_FL FL_b FL VDD 0 sg13g2_inv_1
 xload_FU FU_b FU VDD 0 sg13g2_inv_1
 xload_FH FH_b FH VDD 0 sg13g2_inv_1
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 rshunt=1e11
 .control
 set num_threads=1
-save v(dout) v(fl) v(fu) v(fh) v(vdd) v(iref) v(xcore.xsense.vbp) v(xcore.xsense.vclamp) v(xcore.xsense.vpre)
+save v(dout) v(xcore.xsense.ld) v(fl) v(fu) v(fh) v(vdd) v(iref) v(xcore.xsense.vbp) v(xcore.xsense.vclamp) v(xcore.xsense.vpre)
 + v(c0) v(c1) v(c2) v(c3) @n.xarr.xcell0.n1[apfrac] @n.xarr.xcell1.n1[apfrac] @n.xarr.xcell2.n1[apfrac]
 + @n.xarr.xcell3.n1[apfrac] @n.xarr.xcell4.n1[apfrac] @n.xarr.xcell7.n1[apfrac] @n.xarr.xcell8.n1[apfrac]
 + @n.xarr.xcell10.n1[apfrac] @n.xarr.xcell11.n1[apfrac] @n.xarr.xcell12.n1[apfrac] @n.xarr.xcell13.n1[apfrac]
 + @n.xarr.xcell14.n1[apfrac] @n.xarr.xcell15.n1[apfrac]
-tran 1n 2050n
+tran 1n 2050n uic
 rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata column.trace v(dout) v(fl) v(fu) v(fh) v(vdd)
+
+* keep the decision of every read, so that a stale latch never counts
+wrdata decided.trace v(xcore.xsense.ld)
 wrdata bias.trace v(iref) v(xcore.xsense.vbp) v(xcore.xsense.vclamp) v(xcore.xsense.vpre)
 
 * keep the comparator outputs and the cell states for review

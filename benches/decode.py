@@ -2,11 +2,14 @@
 # Read decoding for the column benches
 """Decodes DOUT, FL, FU and FH at the expected read times and counts misclassified reads.
 
-Usage: decode.py BENCH [--trace FILE] [--expect FILE] [--vectors FILE] [--log FILE]
+Usage: decode.py BENCH [--trace FILE] [--decided FILE] [--expect FILE] [--vectors FILE] [--log FILE]
 The trace is ngspice wrdata output with a single time scale and vector names
-(time, dout, fl, fu, fh, vdd); the expect and vector files come from benches/vectors.py, and
-the log is the run's ngspice log with its rusage lines. A hold line (row -1) must show its state
-at every trace sample from the line before it to its own time.
+(time, dout, fl, fu, fh, vdd), and the decided trace the same with (time, LD), the AND of the
+four comparator decisions; the expect and vector files come from benches/vectors.py, and
+the log is the run's ngspice log with its rusage lines. A read counts only if LD rose above
+half the supply in the high half of its own cycle, because the latches otherwise hold the
+previous read. A hold line (row -1) must show its state at every trace sample from the line
+before it to its own time.
 Prints one line per read, then 'errors = N', the cycle count and the run time.
 Exits non-zero on any input it cannot read.
 """
@@ -45,6 +48,38 @@ def read_trace(path):
         if b[0] < a[0]:
             raise DecodeError(f"{path}: time goes back at {b[0]:.4e} s")
     return rows
+
+
+def read_decided(path):
+    with open(path) as f:
+        head = f.readline().split()
+        if len(head) != 2 or head[0].lower() != "time":
+            raise DecodeError(f"{path}: columns {head}, expected time and one decision")
+        rows = []
+        for number, line in enumerate(f, start=2):
+            fields = line.split()
+            if len(fields) != 2:
+                raise DecodeError(f"{path}:{number}: {len(fields)} fields, expected 2")
+            try:
+                rows.append((float(fields[0]), float(fields[1])))
+            except ValueError:
+                raise DecodeError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 2:
+        raise DecodeError(f"{path}: no samples")
+    return rows
+
+
+def decided_in(decided, start, end, threshold):
+    """True when the decision trace rises above threshold between start and end."""
+    if start < decided[0][0] or end > decided[-1][0]:
+        raise DecodeError(f"decision window {start:.4e} to {end:.4e} s lies outside the trace")
+    values = [v for t, v in decided if start <= t <= end]
+    for edge in (start, end):
+        for (t0, v0), (t1, v1) in zip(decided, decided[1:]):
+            if t0 <= edge <= t1:
+                values.append(v0 if t1 == t0 else v0 + (edge - t0) / (t1 - t0) * (v1 - v0))
+                break
+    return max(values) > threshold
 
 
 def read_expect(path):
@@ -143,11 +178,23 @@ def first_change(rows, start, end, want):
     return None
 
 
-def decode(rows, reads):
+PERIOD = 20e-9
+READ_AT = 0.95
+
+
+def decode(rows, reads, decided=None):
     results = []
     previous = None
     for time, row, want, label in reads:
         got = level_state(time, sample(rows, time))
+
+        # check that every comparator decided in the read's own high half
+        if row >= 0 and decided is not None:
+            start = time - READ_AT * PERIOD
+            vdd = sample(rows, time)[4]
+            if not decided_in(decided, start, start + PERIOD / 2, 0.5 * vdd):
+                got = None
+                label = f"{label} (comparators undecided)"
 
         # check a hold over the whole stretch since the line before it
         if row < 0:
@@ -166,19 +213,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--trace")
+    parser.add_argument("--decided")
     parser.add_argument("--expect")
     parser.add_argument("--vectors")
     parser.add_argument("--log")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     trace = args.trace or os.path.join(folder, args.bench + ".trace")
+    decided_trace = args.decided or os.path.join(folder, "decided.trace")
     expect = args.expect or os.path.join("tests", "cases", args.bench + ".expect")
     vectors = args.vectors or os.path.join("tests", "cases", args.bench + ".vec")
     log = args.log or os.path.join(folder, "run.log")
     try:
         rows = read_trace(trace)
+        decided = read_decided(decided_trace)
         reads = read_expect(expect)
-        results = decode(rows, reads)
+        results = decode(rows, reads, decided)
         cycles = count_cycles(vectors)
         seconds = run_seconds(log)
     except (OSError, DecodeError) as err:

@@ -13,27 +13,23 @@ unasense threshold search
 * sense path with the resistor cell
 .include $ROOT/benches/sense_bench.inc
 
-* trtol=1, because the 3 RAP comparator sees about 0.14 mV per percent at tt and the default
-* trtol moved that threshold by about 0.5 percent
-* noopiter, because plain Newton never converges on this operating point and only spends
-* 100 iterations before gmin stepping
-.options method=gear reltol=1e-3 trtol=1 noopiter
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 
 * search settings
-* The comparators are read just before the 10 ns sense window would close. Near a threshold
-* the StrongARM needs up to 2 ns after the strobe, and an earlier read sees the latch's
-* start-up state instead of the decision.
-* Every read lies on a grid of 64 cells across the bracket, so a threshold ends in the
-* 0.25 percent cell that a plain bisection would find, as long as the reads are monotonic.
-set tread = 11.9e-9
+* The comparators are read once the read window has closed. The latches hold their state after
+* the window, so a read also checks that LD, the AND of the four decisions, rose inside it.
+* Every read lies on a grid of 32 cells across the bracket, so a threshold ends in the
+* 0.5 percent cell that a plain bisection would find, as long as the reads are monotonic.
+set tread = 12.9e-9
+set twin = 12e-9
 set refs = ( 2500 6500 8000 29700 )
 set latch_a = ( xsense.xcmp0.oa xsense.xcmp1.oa xsense.xcmp2.oa xsense.xcmp3.oa )
 set latch_b = ( xsense.xcmp0.ob xsense.xcmp1.ob xsense.xcmp2.ob xsense.xcmp3.ob )
 set span = 0.08
-set cells = 64
-set maxreads = 14
+set cells = 32
+set maxreads = 8
 
 * A latch splits about 0.15 ns later for every factor e that its input comes closer to the
 * threshold, so the decision times at the two ends of a bracket say where to read next.
@@ -83,8 +79,9 @@ foreach k 0 1 2 3
     set r = "$&rv"
 
     * read the cell
-    alter rcell = $r
-    save v(c0) v(c1) v(c2) v(c3) v(vdd) v(xsense.stb) v($oa) v($ob) v(xsense.xlegd.blr) v(bl0) v(mid)
+    alterparam rcell = $r
+    reset
+    save v(c0) v(c1) v(c2) v(c3) v(vdd) v(xsense.stb) v(xsense.ld) v($oa) v($ob) v(xsense.xlegd.bl) v(bl0) v(xarr.xcell9.bottom)
     set good = 0
     set above = 0
     set tdec = $tread
@@ -101,6 +98,10 @@ foreach k 0 1 2 3
       let b3 = v(c3)[n-1] gt 0.5*vref
       let settled = (abs(v(c0)[n-1] - 0.5*vref) gt 0.4*vref) + (abs(v(c1)[n-1] - 0.5*vref) gt 0.4*vref) + (abs(v(c2)[n-1] - 0.5*vref) gt 0.4*vref) + (abs(v(c3)[n-1] - 0.5*vref) gt 0.4*vref)
       let order = (b1 le b0) + (b2 le b1) + (b3 le b2)
+      let decided = vecmax(v(xsense.ld)*(time lt $twin)) gt 0.5*vref
+      if decided eq 0
+        let settled = 0
+      end
       if settled eq 4
         if order eq 3
           set good = 1
@@ -120,9 +121,9 @@ foreach k 0 1 2 3
       * measure the series resistance of the data path in the first read at 6.5 kohm
       if $k eq 1
         if $stepv eq 0
-          meas tran vblr find v(xsense.xlegd.blr) at=9.5n
-          meas tran vbl find v(bl0) at=9.5n
-          meas tran vmid find v(mid) at=9.5n
+          meas tran vblr find v(xsense.xlegd.bl) at=11.5n
+          meas tran vbl find v(bl0) at=11.5n
+          meas tran vmid find v(xarr.xcell9.bottom) at=11.5n
           let icell = (vbl - vmid)/$r
           let rsv = (vblr - vbl + vmid)/icell
           set rs = "$&rsv"

@@ -73,10 +73,10 @@ xib_tr3 TRIM3 b_tr3 VDD 0 sg13g2_inv_1
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_control_powerup.vvp"]
 .model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model dacq dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-aadc [ c3 c2 c1 c0 TRIM3 TRIM2 TRIM1 TRIM0 WW W1 W0 RE CA3 CA2 CA1 CA0 RA3 RA2 RA1 RA0 CLK]
-+ [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_WW q_W1 q_W0 q_RE q_CA3 q_CA2 q_CA1 q_CA0
+aadc [ wl_go c3 c2 c1 c0 TRIM3 TRIM2 TRIM1 TRIM0 WW W1 W0 RE CA3 CA2 CA1 CA0 RA3 RA2 RA1 RA0 CLK]
++ [ q_wl_go q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_WW q_W1 q_W0 q_RE q_CA3 q_CA2 q_CA1 q_CA0
 + q_RA3 q_RA2 q_RA1 q_RA0 q_CLK] adc
-actl [ q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_WW q_W1 q_W0 q_RE q_CA3 q_CA2 q_CA1
+actl [ q_wl_go q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_WW q_W1 q_W0 q_RE q_CA3 q_CA2 q_CA1
 + q_CA0 q_RA3 q_RA2 q_RA1 q_RA0 q_CLK]
 + [ e_wl_en15 e_wl_en14 e_wl_en13 e_wl_en12 e_wl_en11 e_wl_en10 e_wl_en9 e_wl_en8 e_wl_en7
 + e_wl_en6 e_wl_en5 e_wl_en4 e_wl_en3 e_wl_en2 e_wl_en1 e_wl_en0
@@ -145,7 +145,7 @@ xbuf_FH FH f_FH VDD 0 sg13g2_buf_1
 xcore wl_en0 wl_en1 wl_en2 wl_en3 wl_en4 wl_en5 wl_en6 wl_en7 wl_en8 wl_en9 wl_en10 wl_en11 wl_en12
 + wl_en13 wl_en14 wl_en15 cs_en0 cs_en1 cs_en2 cs_en3 cs_en4 cs_en5 cs_en6 cs_en7 cs_en8 cs_en9
 + cs_en10 cs_en11 cs_en12 cs_en13 cs_en14 cs_en15 iso_en ret_en sense_en wr0_on wr1_on wr_weak wr_dis
-+ trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 IREF WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 wl_go IREF WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 BL0 BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL BLL SL0 SLL SLL SLL
 + SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL SLL VDD VDDH 0 column_core
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 SL0 BLL SLL 0 bench_array

@@ -9,10 +9,12 @@ unasense read bench
 .param trim_bit2={floor(trim_code/4)-2*floor(trim_code/8)}
 .param trim_bit3={floor(trim_code/8)-2*floor(trim_code/16)}
 
-* supplies, ramped from zero so that the operating point is trivial
-* The first cycle starts at 500 ns, once the bias lines have settled.
-vdd VDD 0 pwl(0 0 10n {vdd})
-vddh VDDH 0 pwl(0 0 10n {vddh})
+* supplies at full value from the start
+* The transient starts from every node at VSS (uic), so the column powers up under full
+* supplies; a ramp from zero crawled through the low-supply region at -40 C. The bias lines
+* settle within 400 ns, before the first read.
+vdd VDD 0 {vdd}
+vddh VDDH 0 {vddh}
 
 * bench reference current, 10 Mohm source impedance
 iref VDDH IREF 10u
@@ -85,9 +87,9 @@ set num_threads=1
 * comes out about 0.3 ns short (note on the read bench run time).
 set xtrtol=7
 
-save v(dout) v(fl) v(fu) v(fh) v(vdd) v(vddh) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9) i(vdd)
+save v(dout) v(xcol.xcore.xsense.ld) v(fl) v(fu) v(fh) v(vdd) v(vddh) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9) i(vdd)
 + v(bl0) v(xarr.xcell0.bottom) v(xarr.xcell1.bottom)
-tran 1n 670n
+tran 1n 670n uic
 rusage all
 
 * access: word line at half VDDH to the last change of an output at half VDD
@@ -165,5 +167,8 @@ echo "idd_ua = $&idd"
 set wr_singlescale
 set wr_vecnames
 wrdata read.trace v(dout) v(fl) v(fu) v(fh) v(vdd)
+
+* keep the decision of every read, so that a stale latch never counts
+wrdata decided.trace v(xcol.xcore.xsense.ld)
 .endc
 .end

@@ -1,6 +1,6 @@
 # Sense path netlists
 
-SENSE_CELLS := bias sense_leg ref_column strongarm strobe vbl_source
+SENSE_CELLS := bias sense_leg ref_column comparator strobe vbl_source
 SENSE_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(SENSE_CELLS)))
 
 .PHONY: sense-netlists

@@ -6,7 +6,7 @@
 // Keep every output port at 32 bits or fewer. d_cosim with Icarus stalls when a
 // wider port has many bits changing at once, as the 47 enables do at a clock edge.
 module column_control_cosim (
-    input  logic [20:0] pins,
+    input  logic [21:0] pins,
     output logic [15:0] lines,
     output logic [30:0] drive
 );
@@ -21,6 +21,7 @@ module column_control_cosim (
       .ww       (pins[12]),
       .trim     (pins[16:13]),
       .cmp      (pins[20:17]),
+      .wl_go    (pins[21]),
       .wl_en    (lines),
       .cs_en    (drive[15:0]),
       .iso_en   (drive[16]),

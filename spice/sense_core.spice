@@ -1,28 +1,41 @@
 * unasense sense core
-.subckt sense_core BLC RETS RET sense_en ret_en trim_q0 trim_q1 trim_q2 trim_q3
-+ c0 c1 c2 c3 IREF VDD VDDH VSS
+.subckt sense_core BLC RETS RET sense_en ret_en trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 wl_go
++ IREF IW VDD VDDH VSS
 
 * read gates
 * ISO follows the live-gated read so that idle pins keep every leg off the bit line
-xdiso sense_en iso VDD VDDH VSS wl_driver
-xdret ret_en RET VDD VDDH VSS wl_driver
+xdiso sense_en iso isob VDD VDDH VSS wl_driver
+xdret ret_en RET retb VDD VDDH VSS wl_driver
 
+* bias, precharge level and strobe
+xbias IREF IW vbp vbpc vcas vclamp vpre vbn vr VDD VDDH VSS bias
+xvbl vbl en vclamp vbn VDD VSS vbl_source
+xstb sense_en vbn rwl done0 done1 done2 done3 wl_go en pbl pre az stb ld VDD VSS strobe
 
-* bias and strobe
-xbias IREF vbp vbpc vclamp vpre VDD VDDH VSS bias
-xstb sense_en IREF bld pre preb smp stb VDD VSS strobe
+* replica word line, loaded like a word line of sixteen access devices
+xrwl wl_go rwl rwlb VDD VDDH VSS wl_driver
+xrwa VSS rwl VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=16
 
 * sense legs, data first
-xlegd snd BLC vbp vbpc vclamp vpre pre preb bld iso VDD VSS sense_leg
-xleg0 sn0 bx0 vbp vbpc vclamp vpre pre preb bld iso VDD VSS sense_leg
-xleg1 sn1 bx1 vbp vbpc vclamp vpre pre preb bld iso VDD VSS sense_leg
-xleg2 sn2 bx2 vbp vbpc vclamp vpre pre preb bld iso VDD VSS sense_leg
-xleg3 sn3 bx3 vbp vbpc vclamp vpre pre preb bld iso VDD VSS sense_leg
-xref bx0 bx1 bx2 bx3 trim_q0 trim_q1 trim_q2 trim_q3 rets VDD VDDH VSS ref_column
+xlegd snd BLC vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
+xleg0 sn0 bx0 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
+xleg1 sn1 bx1 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
+xleg2 sn2 bx2 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
+xleg3 sn3 bx3 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
+xref bx0 bx1 bx2 bx3 trim_q0 trim_q1 trim_q2 trim_q3 RETS VDD VDDH VSS ref_column
 
-* comparators
-xcmp0 snd sn0 smp stb c0 VDD VSS strongarm
-xcmp1 snd sn1 smp stb c1 VDD VSS strongarm
-xcmp2 snd sn2 smp stb c2 VDD VSS strongarm
-xcmp3 snd sn3 smp stb c3 VDD VSS strongarm
+* comparators, all fired by one tap
+xcmp0 snd sn0 az stb ld vr c0 done0 VDD VSS comparator
+xcmp1 snd sn1 az stb ld vr c1 done1 VDD VSS comparator
+xcmp2 snd sn2 az stb ld vr c2 done2 VDD VSS comparator
+xcmp3 snd sn3 az stb ld vr c3 done3 VDD VSS comparator
+
+* dummy comparators between reference nodes, so every node carries four inputs and takes the
+* same kickback when the tap fires
+xdum01 sn0 sn1 az stb ld vr dq01 dd01 VDD VSS comparator
+xdum02 sn0 sn2 az stb ld vr dq02 dd02 VDD VSS comparator
+xdum03 sn0 sn3 az stb ld vr dq03 dd03 VDD VSS comparator
+xdum12 sn1 sn2 az stb ld vr dq12 dd12 VDD VSS comparator
+xdum13 sn1 sn3 az stb ld vr dq13 dd13 VDD VSS comparator
+xdum23 sn2 sn3 az stb ld vr dq23 dd23 VDD VSS comparator
 .ends

@@ -26,11 +26,41 @@ class DecodeTest(unittest.TestCase):
         self.addCleanup(os.unlink, handle.name)
         return handle.name
 
-    def run_decode(self, trace_text, expect_text, vectors_text=None, log_text=None):
+    def run_decode(self, trace_text, expect_text, vectors_text=None, log_text=None, decided_text=None):
         vectors_text = vectors_text or "* v\n0 0s 0s\n1e-8 1s 0s\n2e-8 0s 0s\n3e-8 1s 0s\n"
         log_text = log_text or "Total elapsed time (seconds) = 12.5 \n"
+        decided_text = decided_text or "time v(ld)\n-1e-6 1.2\n1e-6 1.2\n"
         return decode.main(["orders", "--trace", self.write(trace_text), "--expect", self.write(expect_text),
-                            "--vectors", self.write(vectors_text), "--log", self.write(log_text)])
+                            "--vectors", self.write(vectors_text), "--log", self.write(log_text),
+                            "--decided", self.write(decided_text)])
+
+    def test_decision_in_the_high_half(self):
+        # a read at 39 ns belongs to the cycle from 20 ns; LD high from 25 to 29 ns counts,
+        # LD high only in the cycle before does not, and LD that never rises does not
+        rows = decode.read_trace(self.write(trace([[0, 1.2, 0, 0, 1.2, 1.2], [50e-9, 1.2, 0, 0, 1.2, 1.2]])))
+        reads = decode.read_expect(self.write("39e-9 9 H a\n"))
+        cases = (("time v(ld)\n0 0\n25e-9 0\n25.1e-9 1.2\n29e-9 1.2\n29.1e-9 0\n50e-9 0\n", "H"),
+                 ("time v(ld)\n0 0\n5e-9 1.2\n9e-9 1.2\n9.1e-9 0\n50e-9 0\n", None),
+                 ("time v(ld)\n0 0\n50e-9 0.5\n", None))
+        for text, want in cases:
+            results = decode.decode(rows, reads, decode.read_decided(self.write(text)))
+            self.assertEqual(results[0][3], want)
+
+    def test_undecided_read_is_a_miss(self):
+        printed = io.StringIO()
+        rows = trace([[0, 1.2, 0, 0, 1.2, 1.2], [50e-9, 1.2, 0, 0, 1.2, 1.2]])
+        with contextlib.redirect_stdout(printed):
+            self.assertEqual(self.run_decode(rows, "39e-9 9 H a\n", decided_text="time v(ld)\n0 0\n50e-9 0\n"), 0)
+        self.assertIn("errors = 1", printed.getvalue().splitlines())
+
+    def test_missing_or_garbled_decisions_fail(self):
+        rows = trace([[0, 1.2, 0, 0, 1.2, 1.2], [50e-9, 1.2, 0, 0, 1.2, 1.2]])
+        for text in ("", "time v(ld)\n0 x\n50e-9 0\n", "time v(ld) v(x)\n0 0 0\n50e-9 0 0\n"):
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertNotEqual(self.run_decode(rows, "39e-9 9 H a\n", decided_text=text or "\n"), 0)
+        with contextlib.redirect_stderr(io.StringIO()):
+            self.assertNotEqual(decode.main(["orders", "--trace", self.write(rows), "--expect", self.write("39e-9 9 H a\n"),
+                                             "--decided", "/nonexistent/decided"]), 0)
 
     def test_known_states(self):
         # H from 0 to 10 ns, then L, sampled inside each

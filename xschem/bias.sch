@@ -13,9 +13,10 @@ C {opin.sym} 560 -180 0 0 {name=p5 lab=VCAS}
 C {opin.sym} 700 -180 0 0 {name=p6 lab=VCLAMP}
 C {opin.sym} 840 -180 0 0 {name=p7 lab=VPRE}
 C {opin.sym} 980 -180 0 0 {name=p8 lab=VBN}
-C {iopin.sym} 1120 -180 0 0 {name=p9 lab=VDD}
-C {iopin.sym} 1260 -180 0 0 {name=p10 lab=VDDH}
-C {iopin.sym} 1400 -180 0 0 {name=p11 lab=VSS}
+C {opin.sym} 1120 -180 0 0 {name=p9 lab=VR}
+C {iopin.sym} 1260 -180 0 0 {name=p10 lab=VDD}
+C {iopin.sym} 1400 -180 0 0 {name=p11 lab=VDDH}
+C {iopin.sym} 1540 -180 0 0 {name=p12 lab=VSS}
 T {Reference diode, 5 units of 2 uA} -60 10 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MR1 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=IREF}
@@ -116,7 +117,7 @@ C {lab_pin.sym} 280 1740 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 320 1770 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 320 1740 0 1 {name=l68 lab=VSS}
 T {2 uA unit of the consumers} 340 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1740 0 0 {name=CVBN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1740 0 0 {name=CVBN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1710 0 1 {name=l69 lab=VBN}
 C {lab_pin.sym} 600 1770 0 1 {name=l70 lab=VSS}
 T {NMOS cascode gate line} -60 2010 0 0 0.4 0.4 {}
@@ -325,3 +326,20 @@ C {sg13g2_pr/cap_cmim.sym} 0 4180 0 0 {name=CIW model=cap_cmim w=20u l=20u m=1 s
 C {lab_pin.sym} 0 4150 0 1 {name=l211 lab=IW}
 C {lab_pin.sym} 0 4210 0 1 {name=l212 lab=VSS}
 T {holds the write gate line against the driver edges} 40 4220 0 0 0.2 0.2 {}
+T {Comparator reset level} -60 3000 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3090 0 0 {name=MPVR w=2u l=1.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3060 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} -20 3090 0 0 {name=l302 lab=pb}
+C {lab_pin.sym} 20 3120 0 1 {name=l303 lab=VR}
+C {lab_pin.sym} 20 3090 0 1 {name=l304 lab=VDD}
+T {8 uA} 40 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3090 0 0 {name=MVR w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3060 0 1 {name=l305 lab=VR}
+C {lab_pin.sym} 280 3090 0 0 {name=l306 lab=VR}
+C {lab_pin.sym} 320 3120 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 320 3090 0 1 {name=l308 lab=VSS}
+T {about 0.3 V, the comparators' input level after reset} 340 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 3090 0 0 {name=CVR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 3060 0 1 {name=l309 lab=VR}
+C {lab_pin.sym} 600 3120 0 1 {name=l310 lab=VSS}
+T {1 pF takes the reset charge of twenty input gates} 640 3130 0 0 0.2 0.2 {}

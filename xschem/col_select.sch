@@ -39,11 +39,11 @@ C {lab_pin.sym} 320 490 0 1 {name=l15 lab=SL}
 C {lab_pin.sym} 320 460 0 1 {name=l16 lab=VSS}
 T {half width, SLC is held by the read return} 340 500 0 0 0.2 0.2 {}
 T {gate edges} -60 730 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 820 0 0 {name=RG w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 820 0 0 {name=RG w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 790 0 1 {name=l17 lab=CS}
 C {lab_pin.sym} 0 850 0 1 {name=l18 lab=g}
 T {edge of 1 ns or more on both switch gates at every corner} 40 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 820 0 0 {name=RGD w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 820 0 0 {name=RGD w=0.5u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 790 0 1 {name=l19 lab=CSB}
 C {lab_pin.sym} 300 850 0 1 {name=l20 lab=gd}
 T {same time constant on the dummy gates} 340 860 0 0 0.2 0.2 {}

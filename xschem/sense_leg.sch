@@ -17,8 +17,9 @@ C {ipin.sym} 1120 -180 0 0 {name=p9 lab=PRE}
 C {ipin.sym} 1260 -180 0 0 {name=p10 lab=PBL}
 C {ipin.sym} 1400 -180 0 0 {name=p11 lab=IREN}
 C {ipin.sym} 1540 -180 0 0 {name=p12 lab=ISO}
-C {iopin.sym} 1680 -180 0 0 {name=p13 lab=VDD}
-C {iopin.sym} 1820 -180 0 0 {name=p14 lab=VSS}
+C {ipin.sym} 1680 -180 0 0 {name=p13 lab=ISOB}
+C {iopin.sym} 1820 -180 0 0 {name=p14 lab=VDD}
+C {iopin.sym} 1960 -180 0 0 {name=p15 lab=VSS}
 T {Read current source} -60 10 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MSRC w=16u l=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=VDD}
@@ -104,16 +105,16 @@ C {lab_pin.sym} 920 1020 0 1 {name=l54 lab=VSS}
 T {150 um2 for 0.45 mV pair sigma, weak inversion} 940 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1020 0 0 {name=MISO w=8u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 990 0 1 {name=l55 lab=bl}
-C {lab_pin.sym} 1180 1020 0 0 {name=l56 lab=ISO}
+C {lab_pin.sym} 1180 1020 0 0 {name=l56 lab=isog}
 C {lab_pin.sym} 1220 1050 0 1 {name=l57 lab=BLX}
 C {lab_pin.sym} 1220 1020 0 1 {name=l58 lab=VSS}
 T {thick oxide, BLX reaches VDDH in a write} 1240 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1220 0 0 {name=MPBL w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1220 0 0 {name=MPBL w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1190 0 1 {name=l59 lab=bl}
 C {lab_pin.sym} -20 1220 0 0 {name=l60 lab=PBL}
 C {lab_pin.sym} 20 1250 0 1 {name=l61 lab=VBL}
 C {lab_pin.sym} 20 1220 0 1 {name=l62 lab=VSS}
-T {same in every leg, its release charge is an offset line} 40 1260 0 0 0.2 0.2 {}
+T {same in every leg, its release charge is an offset line, 8 um holds the 0.5 RP line through the gate edges} 40 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1220 0 0 {name=MBLI w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1190 0 1 {name=l63 lab=bl}
 C {lab_pin.sym} 280 1220 0 0 {name=l64 lab=irenb}
@@ -134,3 +135,26 @@ C {capa.sym} 1200 1220 0 0 {name=CWBL value=2f m=1}
 C {lab_pin.sym} 1200 1190 0 1 {name=l75 lab=bl}
 C {lab_pin.sym} 1200 1250 0 1 {name=l76 lab=VSS}
 T {estimated wire load} 1240 1260 0 0 0.2 0.2 {}
+T {Isolation edge and dummies} -60 1490 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 0 1580 0 0 {name=RGI w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1550 0 1 {name=l101 lab=ISO}
+C {lab_pin.sym} 0 1610 0 1 {name=l102 lab=isog}
+T {slows the isolation edge to about 1 ns} 40 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1580 0 0 {name=RGD w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1550 0 1 {name=l103 lab=ISOB}
+C {lab_pin.sym} 300 1610 0 1 {name=l104 lab=isogb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1580 0 0 {name=MDU w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1550 0 1 {name=l105 lab=bl}
+C {lab_pin.sym} 580 1580 0 0 {name=l106 lab=isogb}
+C {lab_pin.sym} 620 1610 0 1 {name=l107 lab=bl}
+C {lab_pin.sym} 620 1580 0 1 {name=l108 lab=VSS}
+T {half-size dummy takes back the isolation device's channel charge} 640 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1580 0 0 {name=MDL w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1550 0 1 {name=l109 lab=BLX}
+C {lab_pin.sym} 880 1580 0 0 {name=l110 lab=isogb}
+C {lab_pin.sym} 920 1610 0 1 {name=l111 lab=BLX}
+C {lab_pin.sym} 920 1580 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 1580 0 0 {name=CCAS model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1550 0 1 {name=l113 lab=IREN}
+C {lab_pin.sym} 1200 1610 0 1 {name=l114 lab=VCAS}
+T {returns to VCAS the charge that the NMOS cascode gate takes at each read} 1240 1620 0 0 0.2 0.2 {}

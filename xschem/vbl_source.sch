@@ -8,8 +8,9 @@ T {VBL precharge source} 0 -300 0 0 0.6 0.6 {}
 C {iopin.sym} 0 -180 0 0 {name=p1 lab=VBL}
 C {ipin.sym} 140 -180 0 0 {name=p2 lab=EN}
 C {ipin.sym} 280 -180 0 0 {name=p3 lab=VCLAMP}
-C {iopin.sym} 420 -180 0 0 {name=p4 lab=VDD}
-C {iopin.sym} 560 -180 0 0 {name=p5 lab=VSS}
+C {ipin.sym} 420 -180 0 0 {name=p4 lab=VBN}
+C {iopin.sym} 560 -180 0 0 {name=p5 lab=VDD}
+C {iopin.sym} 700 -180 0 0 {name=p6 lab=VSS}
 T {enable complement} -60 10 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MIP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=VDD}
@@ -30,7 +31,7 @@ C {lab_pin.sym} 20 460 0 1 {name=l12 lab=VDD}
 T {about 10 uA into x while enabled} 40 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 460 0 0 {name=MF w=20u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 430 0 1 {name=l13 lab=x}
-C {lab_pin.sym} 280 460 0 0 {name=l14 lab=VCLAMP}
+C {lab_pin.sym} 280 460 0 0 {name=l14 lab=vcf}
 C {lab_pin.sym} 320 490 0 1 {name=l15 lab=VBL}
 C {lab_pin.sym} 320 460 0 1 {name=l16 lab=VSS}
 T {sets VBL near a clamp's source at mid current} 340 500 0 0 0.2 0.2 {}
@@ -52,7 +53,7 @@ C {lab_pin.sym} 20 850 0 1 {name=l25 lab=hd}
 C {lab_pin.sym} 20 820 0 1 {name=l26 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 820 0 0 {name=MH w=40u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 790 0 1 {name=l27 lab=hd}
-C {lab_pin.sym} 280 820 0 0 {name=l28 lab=VCLAMP}
+C {lab_pin.sym} 280 820 0 0 {name=l28 lab=vcf}
 C {lab_pin.sym} 320 850 0 1 {name=l29 lab=VBL}
 C {lab_pin.sym} 320 820 0 1 {name=l30 lab=VSS}
 T {charges five lines from VSS and carries the legs' current while PBL is on} 340 860 0 0 0.2 0.2 {}
@@ -62,12 +63,18 @@ C {lab_pin.sym} 20 1150 0 1 {name=l31 lab=x}
 C {lab_pin.sym} -20 1180 0 0 {name=l32 lab=enb}
 C {lab_pin.sym} 20 1210 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 1180 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MVO w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1150 0 1 {name=l35 lab=VBL}
-C {lab_pin.sym} 280 1180 0 0 {name=l36 lab=enb}
-C {lab_pin.sym} 320 1210 0 1 {name=l37 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MKF w=40u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1150 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 280 1180 0 0 {name=l36 lab=vcf}
+C {lab_pin.sym} 320 1210 0 1 {name=l37 lab=VBL}
 C {lab_pin.sym} 320 1180 0 1 {name=l38 lab=VSS}
-T {holds VBL at VSS while idle} 340 1220 0 0 0.2 0.2 {}
+T {keeps VBL near its read level while idle, so a read start swings no clamp source and kicks no VCLAMP} 340 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1180 0 0 {name=MKS w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1150 0 1 {name=l91 lab=VBL}
+C {lab_pin.sym} 580 1180 0 0 {name=l92 lab=VBN}
+C {lab_pin.sym} 620 1210 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 620 1180 0 1 {name=l94 lab=VSS}
+T {2 uA keeper sink} 640 1220 0 0 0.2 0.2 {}
 T {wire loads} -60 1450 0 0 0.4 0.4 {}
 C {capa.sym} 0 1540 0 0 {name=CWX value=2f m=1}
 C {lab_pin.sym} 0 1510 0 1 {name=l39 lab=x}
@@ -77,3 +84,12 @@ C {capa.sym} 300 1540 0 0 {name=CWV value=5f m=1}
 C {lab_pin.sym} 300 1510 0 1 {name=l41 lab=VBL}
 C {lab_pin.sym} 300 1570 0 1 {name=l42 lab=VSS}
 T {wire load} 340 1580 0 0 0.2 0.2 {}
+T {Filtered clamp level} -60 1490 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 0 1580 0 0 {name=RF w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1550 0 1 {name=l121 lab=VCLAMP}
+C {lab_pin.sym} 0 1610 0 1 {name=l122 lab=vcf}
+T {the followers' gate charge lands on this filter, not on the clamps' VCLAMP} 40 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1580 0 0 {name=CF model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1550 0 1 {name=l123 lab=vcf}
+C {lab_pin.sym} 300 1610 0 1 {name=l124 lab=VSS}
+T {1.5 pF holds vcf within about 15 mV through the followers' edges} 340 1620 0 0 0.2 0.2 {}
