@@ -2,7 +2,7 @@ Bit-line read start bench
 .param rcell=10k
 .param code=7
 .param vline=0.07
-.param twl=0.6n
+.param twl=1.1n
 * read state for the operating point and AC runs (1), or the timed read (0)
 .param rd=0
 .param rsmode=0
@@ -43,7 +43,7 @@ vwr a_wr 0 {vdd}
 xiwr wr_off a_wr VDD 0 sg13g2_inv_1
 
 * bias and the VBL source
-xbias IREF iw vbp vbpc vcas vclamp vpre vbn VDD VDDH 0 bias
+xbias IREF vbp vbpc vcas vclamp vpre vbn vr VDD VDDH 0 bias
 xvbl vbl en vclamp vbn VDDV 0 vbl_source
 
 * drivers
@@ -58,7 +58,7 @@ xcsl bll sll blc slc 0 VDDH 0 col_select m=15
 xck0 bl0 sl0 cs0 VDDH 0 col_keeper
 xckl bll sll 0 VDDH 0 col_keeper m=15
 xret slc ret rets read_return
-xwd blc slc iw wr_off wr_off wr_off wr_off VDD VDDH 0 write_driver
+xwd blc slc IREF wr_off wr_off wr_off wr_off VDD VDDH 0 write_driver
 xkeep sen wr_off wr_off blc slc VDD VDDH 0 line_keeper
 xarr 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 bl0 sl0 bll sll 0 bench_array rh={rcell}
 

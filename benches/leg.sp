@@ -33,14 +33,14 @@ xisen sen a_sen VDDC 0 sg13g2_inv_1
 xbsen iren sen VDDC 0 sg13g2_buf_8
 xipre pre a_pre VDDC 0 sg13g2_inv_1
 xipbl pbl a_pbl VDDC 0 sg13g2_inv_1
-xdiso sen iso VDDC VDDH 0 wl_driver
+xdiso sen iso isob VDDC VDDH 0 wl_driver
 
 * bias
-xbias IREF iw vbp vbpc vcas vclamp vpre vbn VDDB VDDH 0 bias
+xbias IREF vbp vbpc vcas vclamp vpre vbn vr VDDB VDDH 0 bias
 
 * data and reference legs
-xlegd snd bld vbp vbpc vcas vclamp vpre vbl pre pbl iren iso VDDD 0 sense_leg
-xlegr snr blr vbp vbpc vcas vclamp vpre vbl pre pbl iren iso VDDR 0 sense_leg
+xlegd snd bld vbp vbpc vcas vclamp vpre vbl pre pbl iren iso isob VDDD 0 sense_leg
+xlegr snr blr vbp vbpc vcas vclamp vpre vbl pre pbl iren iso isob VDDR 0 sense_leg
 
 * comparator branches, estimated as 4 x 5 fF a node
 cbrd snd 0 20f
@@ -75,7 +75,7 @@ let vbp_v = v(vbp)
 let vbpc_v = v(vbpc)
 let vbpc_gap_v = v(vbp) - v(vbpc)
 let vbn_v = v(vbn)
-let iw_v = v(iw)
+
 let ir_ua = -i(vddd) * 1e6
 let ir_ref_ua = -i(vddr) * 1e6
 let bl_read_v = v(xlegd.bl)
@@ -90,7 +90,6 @@ echo "vbp_v = $&vbp_v"
 echo "vbpc_v = $&vbpc_v"
 echo "vbpc_gap_v = $&vbpc_gap_v"
 echo "vbn_v = $&vbn_v"
-echo "iw_v = $&iw_v"
 echo "ir_ua = $&ir_ua"
 echo "ir_ref_ua = $&ir_ref_ua"
 echo "bl_read_v = $&bl_read_v"
@@ -227,10 +226,10 @@ echo "gain_mv_pct = $&gain_mv_pct"
 alterparam ldata=30.6u
 alterparam pu=1
 reset
-save v(vbp) v(vbpc) v(vcas) v(vclamp) v(vpre) v(vbn) v(iw)
+save v(vbp) v(vbpc) v(vcas) v(vclamp) v(vpre) v(vbn) v(vr) v(iref)
 tran 1n 3u uic
 let settle_max = 0
-foreach line vbp vbpc vcas vclamp vpre vbn iw
+foreach line vbp vbpc vcas vclamp vpre vbn vr iref
   meas tran final find v($line) at=3u
   let error = abs(v($line) - final) / final
   meas tran t_settle when error=0.01 cross=last

@@ -17,6 +17,11 @@ unasense threshold search
 .control
 set num_threads=1
 
+* fall back to a transient operating point
+* At sf the Newton operating point and its gmin and source stepping all fail; a 600 ns
+* transient with the supplies ramped over 100 ns finds it.
+optran 0 0 0 1n 600n 100n
+
 * search settings
 * The comparators are read once the read window has closed. The latches hold their state after
 * the window, so a read also checks that LD, the AND of the four decisions, rose inside it.

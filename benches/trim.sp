@@ -15,6 +15,11 @@ unasense trim sweep
 .control
 set num_threads=1
 
+* fall back to a transient operating point
+* At sf the Newton operating point and its gmin and source stepping all fail; a 600 ns
+* transient with the supplies ramped over 100 ns finds it.
+optran 0 0 0 1n 600n 100n
+
 * read the comparators once the read window has closed
 * The latches hold their last state after the window, so the read also checks that every
 * comparator decided inside it (LD, the AND of the four decisions, rose).

@@ -6,14 +6,10 @@ vdd vdd 0 pwl(0 0 20n {vdd})
 vddh vddh 0 pwl(0 0 20n {vddh})
 vddhw vddhw 0 pwl(0 0 20n {vddh})
 
-* bench reference current into the bias diode
+* bench reference current into the IREF pin of the bias cell, whose diode is the write driver's gate line
 iref vddh vbn dc 10u
 rref vddh vbn 10meg
-xbd1 vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-xbd2 vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-xbd3 vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-xbd4 vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-xbd5 vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+xbias vbn vbp vbpc vcas vclamp vpre vbs vr vdd vddh 0 bias
 
 * control sources, each inverted by a kit inverter
 vw0 w0_n 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 600n 0 600.1n {vdd} 1200n {vdd} 1200.1n 0 1600n 0 1600.1n {vdd})

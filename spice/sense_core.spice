@@ -1,6 +1,6 @@
 * unasense sense core
 .subckt sense_core BLC RETS RET sense_en ret_en trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 wl_go
-+ IREF IW VDD VDDH VSS
++ IREF VDD VDDH VSS
 
 * read gates
 * ISO follows the live-gated read so that idle pins keep every leg off the bit line
@@ -8,7 +8,7 @@ xdiso sense_en iso isob VDD VDDH VSS wl_driver
 xdret ret_en RET retb VDD VDDH VSS wl_driver
 
 * bias, precharge level and strobe
-xbias IREF IW vbp vbpc vcas vclamp vpre vbn vr VDD VDDH VSS bias
+xbias IREF vbp vbpc vcas vclamp vpre vbn vr VDD VDDH VSS bias
 xvbl vbl en vclamp vbn VDD VSS vbl_source
 xstb sense_en vbn rwl done0 done1 done2 done3 wl_go en pbl pre az stb ld VDD VSS strobe
 
@@ -22,7 +22,7 @@ xleg0 sn0 bx0 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_le
 xleg1 sn1 bx1 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
 xleg2 sn2 bx2 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
 xleg3 sn3 bx3 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
-xref bx0 bx1 bx2 bx3 trim_q0 trim_q1 trim_q2 trim_q3 RETS VDD VDDH VSS ref_column
+xref bx0 bx1 bx2 bx3 trim_q0 trim_q1 trim_q2 trim_q3 RETS rwl VDD VDDH VSS ref_column
 
 * comparators, all fired by one tap
 xcmp0 snd sn0 az stb ld vr c0 done0 VDD VSS comparator

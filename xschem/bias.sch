@@ -6,7 +6,6 @@ S {}
 E {}
 T {Read and write bias} 0 -300 0 0 0.6 0.6 {}
 C {iopin.sym} 0 -180 0 0 {name=p1 lab=IREF}
-C {opin.sym} 140 -180 0 0 {name=p2 lab=IW}
 C {opin.sym} 280 -180 0 0 {name=p3 lab=VBP}
 C {opin.sym} 420 -180 0 0 {name=p4 lab=VBPC}
 C {opin.sym} 560 -180 0 0 {name=p5 lab=VCAS}
@@ -17,40 +16,23 @@ C {opin.sym} 1120 -180 0 0 {name=p9 lab=VR}
 C {iopin.sym} 1260 -180 0 0 {name=p10 lab=VDD}
 C {iopin.sym} 1400 -180 0 0 {name=p11 lab=VDDH}
 C {iopin.sym} 1540 -180 0 0 {name=p12 lab=VSS}
-T {Reference diode, 5 units of 2 uA} -60 10 0 0 0.4 0.4 {}
+T {Sense master diode, 2 uA} -60 10 0 0 0.4 0.4 {}
+T {Strobe and comparator gate line} -60 1650 0 0 0.4 0.4 {}
+T {Comparator reset level} -60 3000 0 0 0.4 0.4 {}
+
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MR1 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l1 lab=IREF}
-C {lab_pin.sym} -20 100 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 20 70 0 1 {name=l1 lab=ir}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=ir}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VSS}
 T {2 uA unit of every sense branch} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MR2 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 70 0 1 {name=l5 lab=IREF}
-C {lab_pin.sym} 280 100 0 0 {name=l6 lab=IREF}
-C {lab_pin.sym} 320 130 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 100 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MR3 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 1 {name=l9 lab=IREF}
-C {lab_pin.sym} 580 100 0 0 {name=l10 lab=IREF}
-C {lab_pin.sym} 620 130 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 620 100 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MR4 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 70 0 1 {name=l13 lab=IREF}
-C {lab_pin.sym} 880 100 0 0 {name=l14 lab=IREF}
-C {lab_pin.sym} 920 130 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 920 100 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MR5 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 70 0 1 {name=l17 lab=IREF}
-C {lab_pin.sym} 1180 100 0 0 {name=l18 lab=IREF}
-C {lab_pin.sym} 1220 130 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1220 100 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CIREF model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 1 {name=l21 lab=IREF}
+C {lab_pin.sym} 0 270 0 1 {name=l21 lab=ir}
 C {lab_pin.sym} 0 330 0 1 {name=l22 lab=VSS}
 T {Bias PMOS line} -60 570 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MNPB w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l23 lab=pb}
-C {lab_pin.sym} -20 660 0 0 {name=l24 lab=IREF}
+C {lab_pin.sym} -20 660 0 0 {name=l24 lab=ir}
 C {lab_pin.sym} 20 690 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 20 660 0 1 {name=l26 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 660 0 0 {name=MPB w=2u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -65,13 +47,13 @@ C {lab_pin.sym} 600 690 0 1 {name=l32 lab=VDD}
 T {Read current gate line} -60 930 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=MNVBP1 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l33 lab=VBP}
-C {lab_pin.sym} -20 1020 0 0 {name=l34 lab=IREF}
+C {lab_pin.sym} -20 1020 0 0 {name=l34 lab=ir}
 C {lab_pin.sym} 20 1050 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 1020 0 1 {name=l36 lab=VSS}
 T {4 uA, 2 units} 40 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1020 0 0 {name=MNVBP2 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 990 0 1 {name=l37 lab=VBP}
-C {lab_pin.sym} 280 1020 0 0 {name=l38 lab=IREF}
+C {lab_pin.sym} 280 1020 0 0 {name=l38 lab=ir}
 C {lab_pin.sym} 320 1050 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 320 1020 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1020 0 0 {name=MVS w=16u l=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -92,7 +74,7 @@ C {lab_pin.sym} 1200 1050 0 1 {name=l50 lab=VDD}
 T {Cascode gate line} -60 1290 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MNBPC w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 1 {name=l51 lab=VBPC}
-C {lab_pin.sym} -20 1380 0 0 {name=l52 lab=IREF}
+C {lab_pin.sym} -20 1380 0 0 {name=l52 lab=ir}
 C {lab_pin.sym} 20 1410 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 20 1380 0 1 {name=l54 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1380 0 0 {name=MBPC w=0.9u l=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -105,7 +87,6 @@ C {sg13g2_pr/cap_cmim.sym} 600 1380 0 0 {name=CVBPC model=cap_cmim w=14u l=14u m
 C {lab_pin.sym} 600 1350 0 1 {name=l59 lab=VBPC}
 C {lab_pin.sym} 600 1410 0 1 {name=l60 lab=VDD}
 T {absorbs the leg cascode gate charge at each IREN edge} 640 1420 0 0 0.2 0.2 {}
-T {Strobe and comparator gate line} -60 1650 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1740 0 0 {name=MPBN w=2u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1710 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} -20 1740 0 0 {name=l62 lab=pb}
@@ -194,7 +175,7 @@ C {lab_pin.sym} 1200 2690 0 1 {name=l116 lab=VSS}
 T {Precharge level} -60 2930 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3020 0 0 {name=MNQ w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2990 0 1 {name=l117 lab=q}
-C {lab_pin.sym} -20 3020 0 0 {name=l118 lab=IREF}
+C {lab_pin.sym} -20 3020 0 0 {name=l118 lab=ir}
 C {lab_pin.sym} 20 3050 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 20 3020 0 1 {name=l120 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3020 0 0 {name=MPQ w=0.5u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -242,16 +223,16 @@ C {lab_pin.sym} 900 3250 0 1 {name=l148 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1200 3220 0 0 {name=CVPRE model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 3190 0 1 {name=l149 lab=VPRE}
 C {lab_pin.sym} 1200 3250 0 1 {name=l150 lab=VSS}
-T {Write reference, a branch of its own on VDDH} -60 3490 0 0 0.4 0.4 {}
+T {Precharge follower gate feed on VDDH} -60 3490 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3580 0 0 {name=MNW1 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3550 0 1 {name=l151 lab=wc}
-C {lab_pin.sym} -20 3580 0 0 {name=l152 lab=IREF}
+C {lab_pin.sym} -20 3580 0 0 {name=l152 lab=ir}
 C {lab_pin.sym} 20 3610 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 20 3580 0 1 {name=l154 lab=VSS}
 T {4 uA, 2 units} 40 3620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3580 0 0 {name=MNW2 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3550 0 1 {name=l155 lab=wc}
-C {lab_pin.sym} 280 3580 0 0 {name=l156 lab=IREF}
+C {lab_pin.sym} 280 3580 0 0 {name=l156 lab=ir}
 C {lab_pin.sym} 320 3610 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 320 3580 0 1 {name=l158 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3580 0 0 {name=MHC w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -270,63 +251,37 @@ C {lab_pin.sym} 1220 3550 0 1 {name=l167 lab=VDDH}
 C {lab_pin.sym} 1180 3580 0 0 {name=l168 lab=ph}
 C {lab_pin.sym} 1220 3610 0 1 {name=l169 lab=ph}
 C {lab_pin.sym} 1220 3580 0 1 {name=l170 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3780 0 0 {name=MPW1 w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3750 0 1 {name=l171 lab=VDDH}
-C {lab_pin.sym} -20 3780 0 0 {name=l172 lab=ph}
-C {lab_pin.sym} 20 3810 0 1 {name=l173 lab=IW}
-C {lab_pin.sym} 20 3780 0 1 {name=l174 lab=VDDH}
-T {10 uA, 5 units} 40 3820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 3780 0 0 {name=MPW2 w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 3750 0 1 {name=l175 lab=VDDH}
-C {lab_pin.sym} 280 3780 0 0 {name=l176 lab=ph}
-C {lab_pin.sym} 320 3810 0 1 {name=l177 lab=IW}
-C {lab_pin.sym} 320 3780 0 1 {name=l178 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 3780 0 0 {name=MPW3 w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3750 0 1 {name=l179 lab=VDDH}
-C {lab_pin.sym} 580 3780 0 0 {name=l180 lab=ph}
-C {lab_pin.sym} 620 3810 0 1 {name=l181 lab=IW}
-C {lab_pin.sym} 620 3780 0 1 {name=l182 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 3780 0 0 {name=MPW4 w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 3750 0 1 {name=l183 lab=VDDH}
-C {lab_pin.sym} 880 3780 0 0 {name=l184 lab=ph}
-C {lab_pin.sym} 920 3810 0 1 {name=l185 lab=IW}
-C {lab_pin.sym} 920 3780 0 1 {name=l186 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3780 0 0 {name=MPW5 w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 3750 0 1 {name=l187 lab=VDDH}
-C {lab_pin.sym} 1180 3780 0 0 {name=l188 lab=ph}
-C {lab_pin.sym} 1220 3810 0 1 {name=l189 lab=IW}
-C {lab_pin.sym} 1220 3780 0 1 {name=l190 lab=VDDH}
+T {IREF pin diode} 40 3820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3980 0 0 {name=MW1 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3950 0 1 {name=l191 lab=IW}
-C {lab_pin.sym} -20 3980 0 0 {name=l192 lab=IW}
+C {lab_pin.sym} 20 3950 0 1 {name=l191 lab=IREF}
+C {lab_pin.sym} -20 3980 0 0 {name=l192 lab=IREF}
 C {lab_pin.sym} 20 4010 0 1 {name=l193 lab=VSS}
 C {lab_pin.sym} 20 3980 0 1 {name=l194 lab=VSS}
-T {write driver unit} 40 4020 0 0 0.2 0.2 {}
+T {5 units of 2 uA, the write driver's gate line} 40 4020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3980 0 0 {name=MW2 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3950 0 1 {name=l195 lab=IW}
-C {lab_pin.sym} 280 3980 0 0 {name=l196 lab=IW}
+C {lab_pin.sym} 320 3950 0 1 {name=l195 lab=IREF}
+C {lab_pin.sym} 280 3980 0 0 {name=l196 lab=IREF}
 C {lab_pin.sym} 320 4010 0 1 {name=l197 lab=VSS}
 C {lab_pin.sym} 320 3980 0 1 {name=l198 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3980 0 0 {name=MW3 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3950 0 1 {name=l199 lab=IW}
-C {lab_pin.sym} 580 3980 0 0 {name=l200 lab=IW}
+C {lab_pin.sym} 620 3950 0 1 {name=l199 lab=IREF}
+C {lab_pin.sym} 580 3980 0 0 {name=l200 lab=IREF}
 C {lab_pin.sym} 620 4010 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 620 3980 0 1 {name=l202 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 3980 0 0 {name=MW4 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 3950 0 1 {name=l203 lab=IW}
-C {lab_pin.sym} 880 3980 0 0 {name=l204 lab=IW}
+C {lab_pin.sym} 920 3950 0 1 {name=l203 lab=IREF}
+C {lab_pin.sym} 880 3980 0 0 {name=l204 lab=IREF}
 C {lab_pin.sym} 920 4010 0 1 {name=l205 lab=VSS}
 C {lab_pin.sym} 920 3980 0 1 {name=l206 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3980 0 0 {name=MW5 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3950 0 1 {name=l207 lab=IW}
-C {lab_pin.sym} 1180 3980 0 0 {name=l208 lab=IW}
+C {lab_pin.sym} 1220 3950 0 1 {name=l207 lab=IREF}
+C {lab_pin.sym} 1180 3980 0 0 {name=l208 lab=IREF}
 C {lab_pin.sym} 1220 4010 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} 1220 3980 0 1 {name=l210 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 4180 0 0 {name=CIW model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 4150 0 1 {name=l211 lab=IW}
+C {lab_pin.sym} 0 4150 0 1 {name=l211 lab=IREF}
 C {lab_pin.sym} 0 4210 0 1 {name=l212 lab=VSS}
-T {holds the write gate line against the driver edges} 40 4220 0 0 0.2 0.2 {}
-T {Comparator reset level} -60 3000 0 0 0.4 0.4 {}
+T {holds the pin's gate line against the driver edges} 40 4220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3090 0 0 {name=MPVR w=2u l=1.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3060 0 1 {name=l301 lab=VDD}
 C {lab_pin.sym} -20 3090 0 0 {name=l302 lab=pb}
@@ -343,3 +298,24 @@ C {sg13g2_pr/cap_cmim.sym} 600 3090 0 0 {name=CVR model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 600 3060 0 1 {name=l309 lab=VR}
 C {lab_pin.sym} 600 3120 0 1 {name=l310 lab=VSS}
 T {1 pF takes the reset charge of twenty input gates} 640 3130 0 0 0.2 0.2 {}
+T {Sense reference, a branch of its own} -60 4400 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4490 0 0 {name=MSU w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4460 0 1 {name=l401 lab=pm}
+C {lab_pin.sym} -20 4490 0 0 {name=l402 lab=IREF}
+C {lab_pin.sym} 20 4520 0 1 {name=l403 lab=VSS}
+C {lab_pin.sym} 20 4490 0 1 {name=l404 lab=VSS}
+T {one unit of the pin's diode, 2 uA, so the write driver's mirrors on IREF never carry the sense bias} 40 4530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4490 0 0 {name=MPM w=2u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4460 0 1 {name=l405 lab=VDD}
+C {lab_pin.sym} 280 4490 0 0 {name=l406 lab=pm}
+C {lab_pin.sym} 320 4520 0 1 {name=l407 lab=pm}
+C {lab_pin.sym} 320 4490 0 1 {name=l408 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4490 0 0 {name=MPR w=2u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 4460 0 1 {name=l409 lab=VDD}
+C {lab_pin.sym} 580 4490 0 0 {name=l410 lab=pm}
+C {lab_pin.sym} 620 4520 0 1 {name=l411 lab=ir}
+C {lab_pin.sym} 620 4490 0 1 {name=l412 lab=VDD}
+T {2 uA into the sense master diode} 640 4530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 4490 0 0 {name=CPM model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 4460 0 1 {name=l413 lab=pm}
+C {lab_pin.sym} 900 4520 0 1 {name=l414 lab=VDD}
