@@ -19,22 +19,24 @@ set num_threads=1
 
 * fall back to a transient operating point
 * At sf the Newton operating point and its gmin and source stepping all fail; a 600 ns
-* transient with the supplies ramped over 100 ns finds it.
-optran 0 0 0 1n 600n 100n
+* transient with the supplies ramped over 100 ns finds it. reset drops the setting, and the
+* fallback it then takes leaves the strobe unable to fire, so every reset sets it again.
+optran 0 1 1 1n 600n 100n
 
 * search settings
 * The comparators are read once the read window has closed. The latches hold their state after
 * the window, so a read also checks that LD, the AND of the four decisions, rose inside it.
-* Every read lies on a grid of 32 cells across the bracket, so a threshold ends in the
-* 0.5 percent cell that a plain bisection would find, as long as the reads are monotonic.
+* Every read lies on a grid of 16 cells across the bracket, so a threshold ends in the
+* 1 percent cell that a plain bisection would find, as long as the reads are monotonic.
+* The grid is coarse because each read takes about 15 CPU s and the rows run 40 samples.
 set tread = 12.9e-9
 set twin = 12e-9
 set refs = ( 2500 6500 8000 29700 )
 set latch_a = ( xsense.xcmp0.oa xsense.xcmp1.oa xsense.xcmp2.oa xsense.xcmp3.oa )
 set latch_b = ( xsense.xcmp0.ob xsense.xcmp1.ob xsense.xcmp2.ob xsense.xcmp3.ob )
 set span = 0.08
-set cells = 32
-set maxreads = 8
+set cells = 16
+set maxreads = 7
 
 * A latch splits about 0.15 ns later for every factor e that its input comes closer to the
 * threshold, so the decision times at the two ends of a bracket say where to read next.
@@ -86,6 +88,7 @@ foreach k 0 1 2 3
     * read the cell
     alterparam rcell = $r
     reset
+    optran 0 1 1 1n 600n 100n
     save v(c0) v(c1) v(c2) v(c3) v(vdd) v(xsense.stb) v(xsense.ld) v($oa) v($ob) v(xsense.xlegd.bl) v(bl0) v(xarr.xcell9.bottom)
     set good = 0
     set above = 0

@@ -40,7 +40,9 @@ xib_tr3 TRIM3 b_tr3 VDD 0 sg13g2_inv_1
 * The pins come straight from the vector source, and the comparator outputs and trim pins
 * return through adc_bridges at half the supply. d_cosim drops output events, so it is not used.
 .include $ROOT/build/rtl/column_control.xspice
-.model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+* The bridges take 20 ps like the gates. Their 1 ns default put a read's word line 1 ns
+* behind the strobe's replica word line, which the bit lines then took as a kick.
+.model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model dacq dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 aadc [ c3 c2 c1 c0 wl_go TRIM3 TRIM2 TRIM1 TRIM0 ] [ q_c3 q_c2 q_c1 q_c0 q_wl_go q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 ] adc
 xctl d_clk d_ra3 d_ra2 d_ra1 d_ra0 d_ca3 d_ca2 d_ca1 d_ca0 d_re d_w0 d_w1 d_ww

@@ -71,7 +71,9 @@ xib_tr3 TRIM3 b_tr3 VDD 0 sg13g2_inv_1
 * control logic co-simulated from its RTL behind kit buffers
 * d_cosim takes the ports in declared order (word lines, then the rest), each most significant bit first.
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_control_powerup.vvp"]
-.model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+* The bridges take 20 ps like the gates. Their 1 ns default put a read's word line 1 ns
+* behind the strobe's replica word line, which the bit lines then took as a kick.
+.model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model dacq dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 aadc [ wl_go c3 c2 c1 c0 TRIM3 TRIM2 TRIM1 TRIM0 WW W1 W0 RE CA3 CA2 CA1 CA0 RA3 RA2 RA1 RA0 CLK]
 + [ q_wl_go q_c3 q_c2 q_c1 q_c0 q_TRIM3 q_TRIM2 q_TRIM1 q_TRIM0 q_WW q_W1 q_W0 q_RE q_CA3 q_CA2 q_CA1 q_CA0

@@ -159,13 +159,13 @@ C {lab_pin.sym} 620 1510 0 1 {name=l99 lab=px}
 C {lab_pin.sym} 580 1540 0 0 {name=l100 lab=wlup}
 C {lab_pin.sym} 620 1570 0 1 {name=l101 lab=pn}
 C {lab_pin.sym} 620 1540 0 1 {name=l102 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=MPI w=2u l=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=MPI w=2u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1510 0 1 {name=l103 lab=pn}
 C {lab_pin.sym} 880 1540 0 0 {name=l104 lab=VBN}
 C {lab_pin.sym} 920 1570 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 920 1540 0 1 {name=l106 lab=VSS}
-T {12 uA from VBN} 940 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1540 0 0 {name=CP model=cap_cmim w=1.5u l=1.5u m=1 spiceprefix=X}
+T {8 uA from VBN} 940 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1540 0 0 {name=CP model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1510 0 1 {name=l107 lab=px}
 C {lab_pin.sym} 1200 1570 0 1 {name=l108 lab=VSS}
 T {bit lines held while the word line finishes its edge} 1240 1580 0 0 0.2 0.2 {}

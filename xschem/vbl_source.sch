@@ -29,7 +29,7 @@ C {lab_pin.sym} -20 460 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 20 490 0 1 {name=l11 lab=x}
 C {lab_pin.sym} 20 460 0 1 {name=l12 lab=VDD}
 T {about 10 uA into x while enabled} 40 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 460 0 0 {name=MF w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 460 0 0 {name=MF w=20u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 430 0 1 {name=l13 lab=x}
 C {lab_pin.sym} 280 460 0 0 {name=l14 lab=vcf}
 C {lab_pin.sym} 320 490 0 1 {name=l15 lab=VBL}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 790 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} -20 820 0 0 {name=l24 lab=enb}
 C {lab_pin.sym} 20 850 0 1 {name=l25 lab=hd}
 C {lab_pin.sym} 20 820 0 1 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 820 0 0 {name=MH w=20u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 820 0 0 {name=MH w=40u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 790 0 1 {name=l27 lab=hd}
 C {lab_pin.sym} 280 820 0 0 {name=l28 lab=vcf}
 C {lab_pin.sym} 320 850 0 1 {name=l29 lab=VBL}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 20 1150 0 1 {name=l31 lab=x}
 C {lab_pin.sym} -20 1180 0 0 {name=l32 lab=enb}
 C {lab_pin.sym} 20 1210 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 1180 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MKF w=20u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MKF w=40u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1150 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 280 1180 0 0 {name=l36 lab=vcf}
 C {lab_pin.sym} 320 1210 0 1 {name=l37 lab=VBL}
