@@ -12,7 +12,7 @@ unasense column bench
 * supplies at full value from the start
 * The transient starts from every node at VSS (uic), so the column powers up under full
 * supplies; a ramp from zero crawled through the low-supply region at -40 C. The bias lines
-* settle within 400 ns, before the first read.
+* settle within about 1 us at slow, before the first read.
 vdd VDD 0 {vdd}
 vddh VDDH 0 {vddh}
 
@@ -138,7 +138,7 @@ save v(dout) v(xcore.xsense.ld) v(fl) v(fu) v(fh) v(vdd) v(iref) v(xcore.xsense.
 + @n.xarr.xcell3.n1[apfrac] @n.xarr.xcell4.n1[apfrac] @n.xarr.xcell7.n1[apfrac] @n.xarr.xcell8.n1[apfrac]
 + @n.xarr.xcell10.n1[apfrac] @n.xarr.xcell11.n1[apfrac] @n.xarr.xcell12.n1[apfrac] @n.xarr.xcell13.n1[apfrac]
 + @n.xarr.xcell14.n1[apfrac] @n.xarr.xcell15.n1[apfrac]
-tran 1n 2050n uic
+tran 1n 2450n uic
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -18,10 +18,10 @@ unasense threshold search
 set num_threads=1
 
 * fall back to a transient operating point
-* At sf the Newton operating point and its gmin and source stepping all fail; a 600 ns
+* At sf the Newton operating point and its gmin and source stepping all fail; a 2 us
 * transient with the supplies ramped over 100 ns finds it. reset drops the setting, and the
 * fallback it then takes leaves the strobe unable to fire, so every reset sets it again.
-optran 0 1 1 1n 600n 100n
+optran 0 1 1 1n 2u 100n
 
 * search settings
 * The comparators are read once the read window has closed. The latches hold their state after
@@ -88,7 +88,7 @@ foreach k 0 1 2 3
     * read the cell
     alterparam rcell = $r
     reset
-    optran 0 1 1 1n 600n 100n
+    optran 0 1 1 1n 2u 100n
     save v(c0) v(c1) v(c2) v(c3) v(vdd) v(xsense.stb) v(xsense.ld) v($oa) v($ob) v(xsense.xlegd.bl) v(bl0) v(xarr.xcell9.bottom)
     set good = 0
     set above = 0

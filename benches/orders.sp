@@ -12,7 +12,7 @@ unasense read orders bench
 * supplies at full value from the start
 * The transient starts from every node at VSS (uic), so the column powers up under full
 * supplies; a ramp from zero crawled through the low-supply region at -40 C. The bias lines
-* settle within 400 ns, before the first read.
+* settle within about 1 us at slow, before the first read.
 vdd VDD 0 {vdd}
 vddh VDDH 0 {vddh}
 
@@ -132,7 +132,7 @@ xload_FH FH_b FH VDD 0 sg13g2_inv_1
 set num_threads=1
 save v(dout) v(xcore.xsense.ld) v(fl) v(fu) v(fh) v(vdd) v(c0) v(c1) v(c2) v(c3)
 + @n.xarr.xcell0.n1[apfrac] @n.xarr.xcell1.n1[apfrac] @n.xarr.xcell10.n1[apfrac] @n.xarr.xcell12.n1[apfrac]
-tran 1n 930n uic
+tran 1n 1630n uic
 rusage all
 set wr_singlescale
 set wr_vecnames

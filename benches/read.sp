@@ -12,7 +12,7 @@ unasense read bench
 * supplies at full value from the start
 * The transient starts from every node at VSS (uic), so the column powers up under full
 * supplies; a ramp from zero crawled through the low-supply region at -40 C. The bias lines
-* settle within 400 ns, before the first read.
+* settle within about 1 us at slow, before the first read.
 vdd VDD 0 {vdd}
 vddh VDDH 0 {vddh}
 
@@ -89,7 +89,7 @@ set xtrtol=7
 
 save v(dout) v(xcol.xcore.xsense.ld) v(fl) v(fu) v(fh) v(vdd) v(vddh) v(wl0) v(wl1) v(wl5) v(wl6) v(wl9) i(vdd)
 + v(bl0) v(xarr.xcell0.bottom) v(xarr.xcell1.bottom)
-tran 1n 670n uic
+tran 1n 1370n uic
 rusage all
 
 * access: word line at half VDDH to the last change of an output at half VDD
@@ -105,47 +105,47 @@ let wl1h = v(wl1) - v(vddh)/2
 let wl0h = v(wl0) - v(vddh)/2
 
 * measure U then H
-meas tran wl_a when wl9h=0 rise=1 from=520n to=540n
-meas tran fh_a when fhh=0 cross=last from=520n to=540n
-meas tran fu_a when fuh=0 cross=last from=520n to=540n
-meas tran do_a when douth=0 cross=last from=520n to=540n
+meas tran wl_a when wl9h=0 rise=1 from=1220n to=1240n
+meas tran fh_a when fhh=0 cross=last from=1220n to=1240n
+meas tran fu_a when fuh=0 cross=last from=1220n to=1240n
+meas tran do_a when douth=0 cross=last from=1220n to=1240n
 let acc_a = max(max(fh_a, fu_a), do_a) - wl_a
 
 * measure H then U
-meas tran wl_b when wl6h=0 rise=1 from=540n to=560n
-meas tran fh_b when fhh=0 cross=last from=540n to=560n
-meas tran fu_b when fuh=0 cross=last from=540n to=560n
-meas tran do_b when douth=0 cross=last from=540n to=560n
+meas tran wl_b when wl6h=0 rise=1 from=1240n to=1260n
+meas tran fh_b when fhh=0 cross=last from=1240n to=1260n
+meas tran fu_b when fuh=0 cross=last from=1240n to=1260n
+meas tran do_b when douth=0 cross=last from=1240n to=1260n
 let acc_b = max(max(fh_b, fu_b), do_b) - wl_b
 
 * measure U then L
-meas tran wl_c when wl5h=0 rise=1 from=560n to=580n
-meas tran fl_c when flh=0 cross=last from=560n to=580n
-meas tran fu_c when fuh=0 cross=last from=560n to=580n
+meas tran wl_c when wl5h=0 rise=1 from=1260n to=1280n
+meas tran fl_c when flh=0 cross=last from=1260n to=1280n
+meas tran fu_c when fuh=0 cross=last from=1260n to=1280n
 let acc_c = max(fl_c, fu_c) - wl_c
 
 * measure L then U
-meas tran wl_d when wl6h=0 rise=1 from=580n to=600n
-meas tran fl_d when flh=0 cross=last from=580n to=600n
-meas tran fu_d when fuh=0 cross=last from=580n to=600n
+meas tran wl_d when wl6h=0 rise=1 from=1280n to=1300n
+meas tran fl_d when flh=0 cross=last from=1280n to=1300n
+meas tran fu_d when fuh=0 cross=last from=1280n to=1300n
 let acc_d = max(fl_d, fu_d) - wl_d
 
 * measure U then H again
-meas tran wl_e when wl9h=0 rise=1 from=600n to=620n
-meas tran fh_e when fhh=0 cross=last from=600n to=620n
-meas tran fu_e when fuh=0 cross=last from=600n to=620n
-meas tran do_e when douth=0 cross=last from=600n to=620n
+meas tran wl_e when wl9h=0 rise=1 from=1300n to=1320n
+meas tran fh_e when fhh=0 cross=last from=1300n to=1320n
+meas tran fu_e when fuh=0 cross=last from=1300n to=1320n
+meas tran do_e when douth=0 cross=last from=1300n to=1320n
 let acc_e = max(max(fh_e, fu_e), do_e) - wl_e
 
 * measure H then 0
-meas tran wl_f when wl0h=0 rise=1 from=620n to=640n
-meas tran fh_f when fhh=0 cross=last from=620n to=640n
-meas tran do_f when douth=0 cross=last from=620n to=640n
+meas tran wl_f when wl0h=0 rise=1 from=1320n to=1340n
+meas tran fh_f when fhh=0 cross=last from=1320n to=1340n
+meas tran do_f when douth=0 cross=last from=1320n to=1340n
 let acc_f = max(fh_f, do_f) - wl_f
 
 * measure 0 then 1
-meas tran wl_g when wl1h=0 rise=1 from=640n to=660n
-meas tran do_g when douth=0 cross=last from=640n to=660n
+meas tran wl_g when wl1h=0 rise=1 from=1340n to=1360n
+meas tran do_g when douth=0 cross=last from=1340n to=1360n
 let acc_g = do_g - wl_g
 
 let access = max(max(max(acc_a, acc_b), max(acc_c, acc_d)), max(max(acc_e, acc_f), acc_g))*1e9
@@ -154,13 +154,13 @@ echo "access_ns = $&access"
 * highest voltage across a good cell during its read
 let vc0 = v(bl0) - v(xarr.xcell0.bottom)
 let vc1 = v(bl0) - v(xarr.xcell1.bottom)
-meas tran vm0 max vc0 from=620n to=640n
-meas tran vm1 max vc1 from=640n to=660n
+meas tran vm0 max vc0 from=1320n to=1340n
+meas tran vm1 max vc1 from=1340n to=1360n
 let vmtj = max(vm0, vm1)
 echo "vmtj_v = $&vmtj"
 
 * mean supply current over the eight back-to-back reads
-meas tran ivdd avg i(vdd) from=500n to=660n
+meas tran ivdd avg i(vdd) from=1200n to=1360n
 let idd = -ivdd*1e6
 echo "idd_ua = $&idd"
 

@@ -76,6 +76,8 @@ def cell_state(row, data):
 
 def column_program():
     prog = Program()
+    # Let the sense bias settle (about 1 us at the slow corner) before the first read.
+    prog.quiet(400e-9)
     prog.idle(1)
 
     # checkerboard, then window read
@@ -97,8 +99,8 @@ def column_program():
 
 def settle_and_read(prog):
     """Waits for the bias, then reads back to back in every order of the flags."""
-    # The comparators gave wrong codes in the first three reads at tt when they started at 220 ns.
-    prog.quiet(400e-9)
+    # The sense bias takes about 1 us to settle at the slow corner.
+    prog.quiet(1100e-9)
     prog.read(6, "U", "first read")
     prog.read(9, "H", "U then H")
     prog.read(6, "U", "H then U")

@@ -141,22 +141,22 @@ C {lab_pin.sym} 920 1300 0 1 {name=l86 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MPWU2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1270 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 1180 1300 0 0 {name=l88 lab=wub}
-C {lab_pin.sym} 1220 1330 0 1 {name=l89 lab=wlup}
+C {lab_pin.sym} 1220 1330 0 1 {name=l89 lab=wlhigh}
 C {lab_pin.sym} 1220 1300 0 1 {name=l90 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MNWU2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1510 0 1 {name=l91 lab=wlup}
+C {lab_pin.sym} 20 1510 0 1 {name=l91 lab=wlhigh}
 C {lab_pin.sym} -20 1540 0 0 {name=l92 lab=wub}
 C {lab_pin.sym} 20 1570 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 20 1540 0 1 {name=l94 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1540 0 0 {name=MPR w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1510 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 280 1540 0 0 {name=l96 lab=wlup}
+C {lab_pin.sym} 280 1540 0 0 {name=l96 lab=wlhigh}
 C {lab_pin.sym} 320 1570 0 1 {name=l97 lab=px}
 C {lab_pin.sym} 320 1540 0 1 {name=l98 lab=VDD}
 T {resets the ramp while the input is low} 340 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=MPS w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1510 0 1 {name=l99 lab=px}
-C {lab_pin.sym} 580 1540 0 0 {name=l100 lab=wlup}
+C {lab_pin.sym} 580 1540 0 0 {name=l100 lab=wlhigh}
 C {lab_pin.sym} 620 1570 0 1 {name=l101 lab=pn}
 C {lab_pin.sym} 620 1540 0 1 {name=l102 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=MPI w=2u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}

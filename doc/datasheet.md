@@ -3,22 +3,28 @@
 unasense reads one cell of a 16 by 16 STT-MRAM array against four references at once and reports
 its state on DOUT, FL, FU and FH. It writes the cell with a current mirrored from IREF, at normal or
 weak strength. This page describes the column as it is simulated from its schematics; no layout is
-drawn yet.
+drawn yet, and no figure here comes from an extracted netlist or from a model.
 
-## Operation
+## Read
 
-A read takes one 20 ns cycle. The rising edge of CLK registers RE and the address. The word line,
-the column switches, the read return and the isolation devices of the five sense legs turn on, and
-the strobe block runs three phases from the sense enable:
+A read takes the high half of one 20 ns cycle. The rising edge of CLK registers RE and the
+address, and the column switch, the isolation devices of the five sense legs, the read return and
+the VBL source turn on. The strobe then runs the read from the sense enable:
 
-| Phase | Length at tt (schematic, threshold bench while designing) | What happens |
+| Step | Starts at tt (after the clock edge) | What happens |
 |---|---|---|
-| BLD | about 1.8 ns | every bit line, real and replica, is held at VSS while the gate edges settle |
-| bit-line charge | about 1 ns | the clamps charge the bit lines to their read level, the sense nodes stay at VPRE |
-| development | about 2.3 ns | each sense node integrates its read current source minus its leg current |
+| precharge | 0 | every bit line, real and replica, is held at VBL through the leg's bit-line switch; every sense node is held at VPRE |
+| word line | 1.3 ns (wl_go) | the read's word line and the replica word line of the reference column rise together |
+| settle | 2.6 ns | the bit lines are released about 0.5 ns after the replica word line is up; the sense nodes stay at VPRE while the clamps carry their lines |
+| development | 3.4 ns | each sense node integrates its read current source (4.6 uA) minus its leg current on about 51 fF |
+| tap | 5.2 ns | the four comparators and six dummy comparators fire together |
+| load | when all four have decided | the SR latches take the decisions together (LD) and hold them until the next read |
 
-The sampling switches then open, the four StrongARM comparators fire, and their SR latches hold
-c0 to c3 until the next read. column_control decodes them:
+Each comparator couples its two sense nodes into a StrongARM through 10 fF MIM capacitors, with
+both input gates reset to one level (VR, about 0.3 V) while AZ is high, so the StrongARM works
+at its own common mode whatever the sense nodes do. Comparator k is high when the data node ends
+above reference node k, that is when the cell draws less current than reference leg k.
+column_control decodes c0 to c3:
 
 | c3 c2 c1 c0 | State | DOUT | FL | FU | FH |
 |---|---|---|---|---|---|
@@ -29,36 +35,42 @@ c0 to c3 until the next read. column_control decodes them:
 | 1111 | H | 1 | 0 | 0 | 1 |
 | other | U | c2 | 0 | 1 | 0 |
 
+The outputs hold from one read to the next and through a cycle whose enables are illegal.
+
+## Write
+
 A write holds W0 or W1 for two cycles. The driver sends 50 uA (26 uA with WW) from BL to SL for W0
 and from SL to BL for W1 for three half cycles, then holds both lines at VSS for the last half cycle
-with the word line still on.
+with the word line still on. The driver mirrors the IREF pin's own diode; the sense bias takes 2 uA
+from one unit of that diode into a master of its own.
 
 ## Idle and power-up
 
 While no read or write is enabled, a keeper holds the common lines BLC and SLC at VSS, and every
-column whose select is low has its bit and source lines held at VSS as well. Both keepers take
-their gates from the VDDH domain and are on while VDD is still down, so the lines are held from
-power-up in either supply order. The word lines and column switches follow their registers, but
-the write current and the sense enable also need the live pin (W0, W1 or RE), so registers that
-power up in a write state drive no current. With the flops forced to a write of 1 at row 3 and
-every pin idle, the addressed cell and the write driver carry under 1 nA once both supplies are up
-(bench powerup, tt, schematic, both supply orders), and the cell keeps its state. The supplies
-must ramp no faster than 1 us.
+column whose select is low has its bit and source lines held at VSS as well. The word lines and
+column switches follow their registers, but the write current and the sense enable also need the
+live pin (W0, W1 or RE), so registers that power up in a write state drive no current. The bias
+lines settle to 1 percent within 309 to 391 ns of both supplies in the leg bench; the column
+benches start their first read 400 ns or more after the supplies.
 
 ## References and trim
 
-| Threshold | Reference | Built from |
-|---|---|---|
-| t0 | 0.5 RP, 2.5 kohm | rppd, 6 um wide |
-| t1 | 1.3 RP, 6.5 kohm | rppd, 2 um wide |
-| t2 | 1.6 RP, 8.0 kohm | rppd, 2 um wide |
-| t3 | 3 RAP at 27 C, 29.7 kohm | rppd, 1 um wide |
+Every reference and trim segment is built from one rppd unit of 1 by 1.25 um (393 ohm at tt):
 
-Each reference is 0.88 of its value plus four binary segments of 1.5, 3, 6 and 12 percent, each
-bypassed by an NMOS switch at the grounded end, so codes 0 to 15 set -12 to +10.5 percent. The code
-of each process corner comes from `make trim` at 27 C and 1.2 V and is held at every temperature
-and supply (`trim/codes.csv`).
+| Threshold | Reference | Units at code 7 |
+|---|---|---|
+| t0 | 0.5 RP, 2.5 kohm | generated, see `xschem/ref_column.py` |
+| t1 | 1.3 RP, 6.5 kohm | |
+| t2 | 1.6 RP, 8.0 kohm | |
+| t3 | 3 RAP at 27 C, 29.7 kohm | |
+
+The trim scales all four references together in 16 steps of 2 percent, from -14 percent at code
+0 to +16 percent at code 15, with a fine and a coarse tap selector at the grounded end of each
+leg. The data path carries a dummy of the two switches in the trim path. The code of each process
+corner comes from `make trim` at 27 C and 1.2 V and is held at every temperature and supply
+(`trim/codes.csv`).
 
 ## Results
 
-See the results table in the README, which names the run behind each figure.
+See the results table in the README, which names the run behind each figure, and
+`signoff/pending` for every row that is not met.
