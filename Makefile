@@ -7,7 +7,7 @@ XSCHEM_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all netlists column test signoff vectors cell-list cosim trim unit
+.PHONY: schematics-check all netlists column test signoff vectors cell-list cosim trim unit
 all: mtj netlists rtl cosim vectors cell-list
 
 include $(sort $(wildcard mk/*.mk))
@@ -40,8 +40,17 @@ column: all
 unit:
 	python3 -m unittest -v tests/test_decode.py
 
+# the generated schematics must equal what their generators write now
+GENERATED_SCH := strobe comparator ref_column
+schematics-check:
+	@mkdir -p build/gen
+	@for n in $(GENERATED_SCH); do \
+	  python3 xschem/$$n.py $$( [ $$n = ref_column ] && echo --out ) build/gen/$$n.sch || exit 1; \
+	  cmp -s build/gen/$$n.sch xschem/$$n.sch || { echo "xschem/$$n.sch differs from xschem/$$n.py"; exit 1; }; \
+	done; echo "generated schematics match their generators"
+
 # everything CI runs
-test: all unit mtj-check rtl-test
+test: all unit schematics-check mtj-check rtl-test
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \

@@ -3,10 +3,14 @@ Design review
 
 The plan of the column was reviewed before design work by reading and hand calculation against the
 specification. Two further cases came from a second reading of the plan (R2), DR-8 to DR-17 and
-DR-23 from runs of the first circuit at the typical, slow and fast corners, and DR-18 to DR-22 from
-a review of the revised plan. Each finding below gives the failing case, its severity, the fix and
-the test or run that covers it now. A status of *open* means the covering run does not exist yet or
-misses its limit, and the item stands in ``signoff/pending``.
+DR-23 from runs of the first circuit at the typical, slow and fast corners, DR-18 to DR-22 from a
+review of the revised plan, and DR-24 to DR-30 from a review of the first circuit's read path.
+DR-31 to DR-35 were found while the rebuilt read path was integrated, and change the plan where
+their fix says so. Each finding below gives the failing case, its severity, the fix and the test
+or run that covers it now. A status of *open* means the covering run does not exist yet or misses
+its limit, and the item stands in ``signoff/pending``. Figures of CI runs are in the README; the
+figures named here as hand runs come from the sense bench circuit (``benches/sense_bench.inc``)
+run outside the configured benches, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +29,8 @@ misses its limit, and the item stands in ``signoff/pending``.
        switches, access device and return are replicated in every reference leg and in the VCLAMP
        replica. The data leg carries a trim-switch dummy.
      - Threshold bisection, bench ``offset``, rows ``threshold_*`` at tt and fast (every trimmed
-       threshold within 2 percent of its reference). At tt with code 8 and no mismatch the four
-       thresholds sit at -0.12, +0.38, +0.38 and +1.88 percent (schematic), with the keepers'
-       junctions copied on every replica bit line (design note on reference keeper junctions).
-       The fast corner is open and stands in the results table of the README.
+       threshold within 2 percent of its reference); the replica legs copy the data path device for
+       device, including a replica word line (DR-33). Figures in the README.
    * - DR-2
      - The cell current slewed an offset-sized mirror gate line, so an H read after a U read
        decoded as 1 for about 10 ns at the slow corner.
@@ -47,30 +49,27 @@ misses its limit, and the item stands in ``signoff/pending``.
      - high
      - Series resistance held to 0.4 kohm, clamps on the replica gate line, node capacitance with a
        MIM share, offset table in resistance.
-     - Bench ``offset``: ``rs_ohm`` from the settled read at tt (row ``series_resistance``, 362.6
-       ohm with no mismatch), and the four offset rows, 40 samples at tt in CI. The clamps are 20
-       um2, not the planned 150 um2, the comparator inputs 1 um2, and the 3 RAP comparator sees
-       0.14 mV per percent, so the offset rows are open.
+     - Bench ``offset``: ``rs_ohm`` at tt (row ``series_resistance``, 400 ohm) and the four offset rows,
+       40 samples at tt. The 8u and 4u switches of DR-27 give about 990 ohm, so the series
+       resistance row is open; the plan budgets 1 kohm and carries it in the offset table.
    * - DR-4
      - After W1 into the H cell the bit line kept about 2 V into the next read.
      - high
      - The last half cycle of every write holds both lines at VSS with the word line on, and every
        read first discharges every bit line (BLD) before the clamps charge them.
-     - Bench ``orders``: a read of the P cell on the next row right after W1 into the H cell, and
-       a read of the weak cell right after a second W1 into the H cell, both decoded correctly at
-       tt. The cell voltage after a write is no longer in ``vmtj_v``, because the read bench now
-       runs reads only. The same after W1 into a good AP cell is not run yet (open).
+     - Bench ``orders``: a read of the P cell on the next row right after W1 into the H cell, and a
+       read of the weak cell right after a second W1 into the H cell. Both read as L at tt and at
+       fast, and as H at slow, in the orders bench (open); every other read of that bench decodes
+       at tt and at fast.
    * - DR-5
      - Read and write polarity were stated twice with opposite signs.
      - medium
      - One convention: current from BL to SL writes 0, W0 drives BL, W1 drives SL, reads flow from
        BL to SL.
-     - Bench ``column`` at tt: DOUT of every cell after the checkerboard write (row
-       ``column_typical``), with column_control's gate netlist on XSPICE digital gates: all 32
-       reads decode correctly at tt, so ``column_typical`` is met on the schematic. The bench
-       also writes the comparator outputs and the cell states: every write of the checkerboard
-       landed and the weak write flipped only the weak cell. Repeated reads of the weak cell at
-       slow are not run yet (open).
+     - Bench ``column``: DOUT of every cell after the checkerboard write (row ``column_typical`` at tt,
+       ``classification`` at every corner); the bench also writes the comparator outputs and the
+       cell states. Figures in the README. Repeated reads of the weak cell at slow are not run yet
+       (open).
    * - DR-6
      - Without a reset pin the enable flops come up as a write in one power-up of four, and the
        driver sends 50 uA into the addressed cell.
@@ -91,17 +90,10 @@ misses its limit, and the item stands in ``signoff/pending``.
      - medium
      - CPU time measured per cycle; the column bench simulates column_control's gate netlist on
        XSPICE digital gates behind kit buffers; the read bench keeps the transistor logic.
-     - The column and read benches print ``cycles``, ``run_s`` and ``run_s_per_cycle`` from the
-       ngspice run time. The column bench took 2,725 s for 97 cycles at tt (28.1 s a cycle, 64
-       write cycles and 33 read and idle cycles) and the offset bench about 500 s a sample. A read
-       cycle with the logic on transistors costs about 206 CPU s at trtol 1 and 120 to 140 CPU s
-       at xtrtol 7, which the read bench now uses (design note on read bench time). In the column
-       bench at tt the 64 write cycles hold 13,604 of the 29,626 accepted time points and the 32
-       read cycles 15,627, so at an even cost per point a write cycle and a
-       read cycle cost about 22 and 51 CPU s in the CI run's 3,116 s (estimate from the points in that
-       run's column.trace; 20 and 45 s when the same count is scaled to the 2,725 s run). The same column bench
-       with ``xtrtol`` 7 in place of the forced trtol of 1 stopped at 219 ns (time step too
-       small at IREF), so trtol stays at 1. Open: the column bench is above its 25-minute target.
+     - The column, orders and read benches print ``cycles``, ``run_s`` and ``run_s_per_cycle``; their
+       figures and the wall time of the last CI run are in the README. The rebuilt sense core is
+       about twice the size of the first (ten comparators, 256 rppd units in the reference column),
+       so every bench costs more per cycle (open against the 25-minute column target).
    * - DR-8
      - Every read held each bit line at VSS for about 1.8 ns and then recharged it through a clamp
        in weak inversion, so at release the data bit line of a 50 kohm cell was at 4 mV and the data
@@ -110,12 +102,11 @@ misses its limit, and the item stands in ``signoff/pending``.
      - No discharge to VSS in a read: a low-impedance VBL derived from a replica holds every bit
        line through the gate edges, the data bit line is held to 250 fF and the replica bit lines
        are built from the same kinds of devices.
-     - Open. The legs still discharge the bit lines (BLD). A three-phase read with a VBL precharge
-       source and the word line raised by the strobe put the four crossings of the trim bench at one
-       code at tt, but misread 8 of 17 reads in the orders bench at tt, because the column switch's
-       edge lifts the data bit line before the precharge can hold it, so it is not in the column
-       yet. The read bench does not print the bit-line voltages at release yet, and the offset bench
-       does not print the comparator gains yet.
+     - Partly fixed. The legs no longer discharge the bit lines: a VBL source holds every bit line
+       through each leg's 8 um precharge switch from the clock edge until about 0.5 ns after the
+       replica word line is up, and the data bit line is 225 to 231 fF, matched by its replicas
+       within 0.07 percent at tt (bench ``bitline``, row ``bitline_ratio``). The bit lines still
+       settle through the clamps after release (DR-32).
    * - DR-9
      - At the slow process every cell decoded as 1111 and the trim sweep turned the missing
        crossings into code 15; the bisection went on with the measures of a failed step.
@@ -123,11 +114,10 @@ misses its limit, and the item stands in ``signoff/pending``.
      - A read whose simulation fails, or whose outputs are not a thermometer code, gives no figure.
        The trim collection gives a corner no code when a crossing is missing and fails on a crossing
        outside codes 2 to 13.
-     - Trim collection and its tests (known sweep, inner crossings in both orders, spare codes at
-       both ends, missing, garbled and repeated crossings, a missing corner). The offset bisection
-       gives no figure for a failed or unsettled read (DR-13). Open: the sense path itself still
-       gives no crossing at 0.5 RP and 3 RAP at the slow process, and the trim sweep at sf fails its
-       operating point.
+     - Fixed in the benches: a trim or offset read whose comparators did not all decide (LD) or whose
+       outputs are not a thermometer code gives no figure, and the trim sweep now crosses at every
+       process corner (``trim/codes.csv``). The sf operating point needed a transient fallback
+       (design note on the sense benches' operating point).
    * - DR-10
      - The co-simulated column bench stalled at its first clock edge and ran past 82 CPU minutes,
        because d_cosim with Icarus stalls on an output port wider than 32 bits.
@@ -135,20 +125,17 @@ misses its limit, and the item stands in ``signoff/pending``.
      - The wrapper's outputs are two ports of 16 and 31 bits. The RTL takes its pins straight from
        the vector source, because a clock edge through an adc_bridge was lost in a rejected time
        step.
-     - Bench ``column`` at tt runs to its end. d_cosim still dropped flag outputs, so the bench
-       now simulates column_control's synthesised netlist mapped onto XSPICE digital gates
-       (``rtl/netlist_xspice.py``, with its unit tests), which keeps every event inside ngspice.
-       Row ``column_typical`` is met at tt (0 of 32 reads misclassified, 2,725 s), design note on
-       co-simulation events.
+     - Bench ``column`` simulates column_control's gate netlist on XSPICE digital gates
+       (``rtl/netlist_xspice.py``), with bridges at 20 ps (DR-34). Figures in the README.
    * - DR-11
      - The references are rppd resistors 6, 2, 2 and 1 um wide, so the unit's width bias and corner
        spread move each ratio differently.
      - medium
      - Every reference and trim segment from one rppd unit, in one common-centroid array.
-     - Open. A reference column from one 200 ohm unit (1.5 by 0.89 um) with 2 percent steps at the
-       grounded end was drawn and swept at 27 C: with the present legs its 3 RAP threshold moved by
-       about 10 percent at tt, because the legs still recharge the bit lines inside development and
-       the unit string carries its own substrate capacitance, so it waits for the three-phase read.
+     - Fixed: every reference and trim segment is one rppd unit of 1 by 1.25 um, written by
+       ``xschem/ref_column.py``. The sweep at 27 C and 1.2 V crosses within codes 2 to 13 at every
+       process corner (``make trim``, ``trim/codes.csv``). The common-centroid layout is not drawn
+       (open).
    * - DR-12
      - BLC floated at -0.41 V while idle, and the power-up bench saw the forced word line share the
        charge of floating bit and source lines through the cell.
@@ -156,8 +143,10 @@ misses its limit, and the item stands in ``signoff/pending``.
      - A line keeper holds BLC and SLC at VSS unless a read or write enables them, from a level
        shifter that powers up in the idle state, and a column keeper holds every unselected
        column's lines at VSS.
-     - Bench ``powerup`` at tt, both supply orders: cell current under 1 nA once both supplies
-       are up. BLC and SLC printed by the read bench are not built yet (open).
+     - Bench ``powerup`` at tt, both supply orders: cell and driver current under 1 nA once both
+       supplies are up (rows ``powerup_cell_current`` and ``powerup_driver_current`` met). The
+       column's VDDH current is 6.5 uA there (row ``powerup_vddh_current`` open), most of it the
+       bias's feed of the VPRE follower's gate from VDDH.
    * - DR-13
      - The bisection ran 4 steps inside plus or minus 8 percent and reported the bracket for a
        threshold that never left it, and it read the comparators before they had decided.
@@ -165,8 +154,10 @@ misses its limit, and the item stands in ``signoff/pending``.
      - Six steps (0.25 percent), a read of any bracket edge that never moved, no figure for a
        threshold outside its bracket or for any failed, unsettled or out-of-order read, and the
        outputs read 11.9 ns after the start, before the sense window closes.
-     - Bench ``offset`` at tt (no mismatch and 40 samples in CI). The clamp and comparator sizes
-       are still below the plan (open).
+     - The bisection runs on a grid of 16 cells of 1 percent over plus or minus 8 percent, reads after
+       the window has closed and checks that LD rose inside it, and gives no figure for a threshold
+       outside its bracket. The comparator is a plain StrongARM with 2u/0.26u inputs, below the
+       offset budget (DR-25, open).
    * - DR-14
      - The write bench averaged the current from 320 to 390 ns into a 400 ns enable, while a write
        drives current for 30 ns.
@@ -186,27 +177,25 @@ misses its limit, and the item stands in ``signoff/pending``.
      - medium
      - The VBL precharge holds the lines through the edges; series devices sized for their current
        (about 4 and 8 um).
-     - Bench ``read``, ``read.vmtj_v`` (row ``read_voltage`` at fast). Open: 0.263 V at tt and 0.271
-       V at fast in the last CI run; the series devices are still 12 and 24 um.
+     - Partly fixed: column switch 8u, isolation 8u and access device 4u, with dummies and gate
+       resistors, and the word line raised by the strobe after the precharge holds the lines.
+       Bench ``bitline`` put 92 to 139 mV across the addressed cell for about 0.1 ns from the word
+       line's own edge (open, row ``read_voltage``).
    * - DR-16
      - The nodes were released 4.2 ns after sense enable and the comparators fired about 7.5 ns
        after it.
      - medium
      - The access budget of the plan: 0.8 ns of word line with the lines held, taps at 2.5 and 3.0
        ns, 1.2 ns of decision and decode.
-     - Bench ``read``, ``read.access_ns`` (row ``access`` at slow). Open: 7.72 ns at tt in the last
-       CI run, and the read bench did not finish at slow in 30 minutes.
+     - Bench ``read`` at slow, row ``access``. The strobe takes about 1.4 to 2 times as long at slow
+       as at tt, and a hand run at slow with the bias settled put LD 6.8 ns after the word line
+       (open).
    * - DR-17
      - 354 uA in continuous read at tt against 300 uA.
      - medium
      - Nothing of the write path draws from VDD outside a write; the read bench prints the current
        by consumer.
-     - Bench ``read``, ``read.idd_ua`` at tt (row ``supply_current``). Open: 350.9 uA at tt in the
-       last CI run, and the read bench does not print the current by consumer yet. A bias with the
-       write and strobe lines split from its read line (DR-23) drew 44.6 uA from VDD at tt in its
-       own bench (VBP diode 8.0, VBPC 2.0, VCLAMP replica 8.3, precharge-level chain 8.2, VPRE
-       follower 16.1 and start-up pull 2.0 uA, schematic), and the read bench gave 361.7 uA with it
-       outside CI.
+     - Bench ``read`` at tt, row ``supply_current`` (figure in the README).
    * - DR-18
      - With a common VBL the data bit line reaches its own level with a time constant of 1.6 to 2.1
        ns after release, so t3 sees about 0.74 mV per percent at a 3 ns tap and its offset rebuilds
@@ -214,32 +203,35 @@ misses its limit, and the item stands in ``signoff/pending``.
      - high
      - A settle phase with the sense nodes held after the word line rises; gain-boosted followers
        with their stability runs if the measured t3 gain stays below 1.2 mV per percent.
-     - Open. The settle phase is part of the three-phase read of DR-8, which is not in the column
-       yet. The comparator gains are not printed by the offset bench yet.
+     - Partly fixed: a settle phase of about 0.8 ns at tt with the sense nodes held after the bit
+       lines are released. The measured gain is about 1.5 mV per percent at 1.3 RP (hand run, tt).
+       The gain-boosted follower is not built (DR-32).
    * - DR-19
      - No common VBL can put every bit line within 2 mV of its own settled level, and separate VBLs
        break the same-start argument.
      - medium
      - One common VBL, matched precharge switches, and the data-to-reference residual at release as
        a line of the offset table.
-     - Open, with DR-8.
+     - One common VBL from the VBL source, matched 8 um precharge switches in every leg. The residual
+       at release between the data and the 8 kohm reference line was under 1 mV in a hand run at tt.
    * - DR-20
      - After idle or a write the data bit line is at VSS when the read starts, so its lift to VBL
        and the gate kicks fall inside the word line's 0.8 ns.
      - high
      - Column switches, isolation and return devices and the VBL source turn on at the clock edge;
        the word line rises later from the strobe; the source is sized from the settling.
-     - Open. The word line still rises at the clock edge with the column switches. A version of the
-       logic that holds a read's word line until the strobe's wl_go (with a testbench check that no
-       word line is up 1 ns after the edge of a read) was tried with the three-phase read of DR-8,
-       where the orders bench at tt showed the column switch's edge still lifting the data bit line,
-       so neither is in the column yet.
+     - Fixed: the column switches, isolation and return devices and the VBL source turn on at the
+       clock edge; column_control holds a read's word line until wl_go from the strobe (RTL and
+       gate-level testbench check that no word line is up 1.0 ns after a read's edge, 4 seeds each);
+       the bit lines are held until the word line has risen. Bench ``bitline``, row
+       ``bitline_start``.
    * - DR-21
      - Restoring the references at the fast corner needs code 15.0 to 15.3 of a -12 to +10.5 percent
        range.
      - high
      - 2 percent steps from -14 to +16 percent, so codes 2 to 13 span -10 to +12 percent.
-     - Open, with DR-11. The trim collection already fails on a crossing outside codes 2 to 13.
+     - Fixed: 16 steps of 2 percent from -14 to +16 percent; the trim collection fails on a crossing
+       outside codes 2 to 13, and none lies outside at any process corner.
    * - DR-22
      - The read orders need at least 11 cycles, 12 to 18 CPU minutes of transistor logic at three
        corners.
@@ -255,16 +247,93 @@ misses its limit, and the item stands in ``signoff/pending``.
      - high
      - A stated power-up time; the write path's mirrors on a branch of their own; VCLAMP and VPRE
        recover within a cycle.
-     - Open. The write driver's unit mirrors still hang on IREF beside the sense bias. A bias that
-       splits the pin current by hv PMOS units into a read line, a write line (VBNW) and a strobe
-       line (VBNS) was tried outside CI with a bench of its own: a write then moved only its own
-       line (VBNW by 124 mV at tt, IREF, VBP and VBPC by 0.8, 0.4 and 1.5 mV), but the lines settled
-       in 372 ns and VPRE still stepped by 44 mV from one cycle to the next. In the column bench at
-       tt it read the 0 cell of row 0 as L in the first read after each burst of writes (2 of 32
-       reads, with the present write driver and with one that compensates its reference line's
-       charge), when VPRE and VCLAMP start about 20 and 12 mV above their level in the reads that
-       follow, and with the present write driver the read bench at tt stopped at 588 ns (time step
-       too small at IREF), so it is not in the column yet.
+     - Fixed as planned with a change: the write driver mirrors the IREF pin's own five-unit diode, and
+       the sense bias takes 2 uA from one unit of it into a master of its own, so a write moves the
+       sense lines only through that unit. The write bench on the bias cell gives 51.2 to 51.5 uA
+       (rows ``write_*``). The bias settles within about 1 us of the supplies at slow (hand run),
+       which the column benches wait for.
+   * - DR-24
+     - The StrongARM's PMOS inputs sat at the sense-node level and did not decide at slow; an
+       undecided comparator left its SR latch at the previous read.
+     - high
+     - Each comparator couples its sense nodes through 10 fF MIM capacitors into the StrongARM,
+       whose gates are reset to one VR level near 0.3 V; the latches load only when all four
+       comparators have decided (LD), and every bench checks LD before it reads.
+     - Bench ``comparator``: 1 mV decides with the right sign at every corner but slow (0 wrong at
+       tt), in 1.0 ns at tt and 1.6 to 2.3 ns at slow against 0.6 ns (row ``comparator_decision``
+       open, ``comparator_sign`` open at slow). Decoder check of LD in the column, orders and read
+       benches (``benches/decode.py`` and its tests). The preamplifier of the plan was built and set
+       aside (design note on the preamplifier comparator).
+   * - DR-25
+     - Comparator offset at least 3.8 mV against 1.0 mV in the offset table.
+     - high
+     - A preamplifier with input offset storage was tried: 2.76 mV sigma over 40 samples, 88 uA and
+       wrong signs at slow. The column uses the coupled StrongARM.
+     - Open. Bench ``offset``, 40 samples at tt (figures in the README).
+   * - DR-26
+     - Sense nodes carried 100 to 125 fF against 55 fF.
+     - high
+     - NMOS cascode between clamp and node, 20 fF node MIM, comparator branches of about 2.5 fF.
+     - Bench ``leg``: 49.8 to 52.9 fF over the five corners with four 5 fF branch loads (met).
+   * - DR-27
+     - The 24u, 20u and 12u high-voltage switches put 0.26 V across the cell.
+     - high
+     - Column switch and isolation 8u, access 4u, dummies on the switched lines, gate resistors,
+       and the word line raised by the strobe.
+     - Bench ``read`` at fast, row ``read_voltage`` (open, DR-15).
+   * - DR-28
+     - Replica bit lines were mostly MIM, so the data-to-replica ratio moved by 2 to 3 percent.
+     - medium
+     - Replica lines from the data line's own devices with 1.2 um of MIM for fine matching.
+     - Bench ``bitline``, row ``bitline_ratio``: 0.07 percent at tt.
+   * - DR-29
+     - VBPC sat only 58 to 75 mV below VBP, and IR was dumped to VSS for the whole cycle.
+     - medium
+     - VBPC 0.29 to 0.41 V below VBP; IR switched at its cascode gate.
+     - Bench ``leg``, rows ``leg_source_margin_*``: positive at every corner (23 mV at the top of the
+       node range at fs).
+   * - DR-30
+     - The read bench ramped its supplies from zero and spent its time-out in the ramp at slow.
+     - medium
+     - The column, orders and read benches start with full supplies and every node at VSS (uic),
+       and read after the bias has settled (1.1 us).
+     - Bench ``read`` at slow finishes (figure in the README).
+   * - DR-31
+     - The VBL source's followers and the clamps' own sources kicked VCLAMP by 70 mV at the read
+       start, so all five legs drew several microamperes more than their cells.
+     - high
+     - The VBL source takes its gate level through an rppd and a 1.5 pF MIM of its own, and a 2 uA
+       keeper holds VBL near its read level while idle.
+     - Hand run at tt: VCLAMP moves by 15 to 24 mV (design note on the VCLAMP kick).
+   * - DR-32
+     - Each bit line settles from VBL to its own level with a time constant of 1 to 3 ns, and the
+       charge difference between two legs, about C n UT ln(R2/R1), outweighs the current difference
+       for about 3 ns, so far-apart comparisons invert early in the development.
+     - high
+     - A settle phase and a development long enough to pass the crossover; a gain-boosted clamp
+       would remove the term but needs about 150 uA a leg for its own loop at these currents.
+     - Benches ``column`` and ``orders`` (open at slow, where the read does not fit the half cycle;
+       design note on bit-line crossover).
+   * - DR-33
+     - The replica access devices were always on, so only the data bit line took the word line's
+       edge: an 8 kohm cell read 12.9 mV above the 8 kohm reference, and every threshold came out 8
+       to 16 percent low.
+     - high
+     - A replica word line from wl_go drives the replica access devices; the bit lines are held
+       about 0.5 ns after it is up.
+     - Hand run at tt: 0.8 mV; trim sweep crossings within codes 2 to 13 (design note on the
+       replica word line).
+   * - DR-34
+     - The column benches' adc_bridges took their default 1 ns, so a read's word line rose after the
+       bit lines had been released.
+     - high
+     - Bridges at 20 ps.
+     - Bench ``orders`` at tt: 15 of 17 reads right (design note on the bridge delay).
+   * - DR-35
+     - The first reads of the column benches came before the sense bias had settled at slow.
+     - medium
+     - The column benches read from 1.1 us on; the datasheet states the power-up time.
+     - Benches ``column``, ``orders`` and ``read``.
    * - R2-1
      - Pins that change just after the rising edge cut a read off when the live pin falls, and
        shorten a two-cycle write, so the discharge half cycle is lost.
@@ -281,5 +350,7 @@ misses its limit, and the item stands in ``signoff/pending``.
      - Every reference node carries three dummy sampling branches, so every node sees four equal
        inputs, and sampling switches keep the kickback off the nodes. The node capacitance is
        about 110 fF against the 65 fF budget; buffers ahead of the comparators are not built.
-     - Threshold bisection (bench ``offset``) shows the legs matched; the access and offset rows
-       stay open.
+     - Every reference node carries one real comparator input and three inputs of six dummy
+       comparators between reference nodes, all fired by one tap, so every node carries four equal
+       inputs and the same kickback. Sense nodes are 49.8 to 52.9 fF (bench ``leg``, rows
+       ``leg_node_capacitance``).
