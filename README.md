@@ -7,22 +7,27 @@ easily. The column is product IP for a network switch chip that keeps its boot c
 so a cell that a single-reference read would pass as a valid bit is flagged instead.
 
 ```
- RA CA RE W0 W1 WW TRIM CLK             VDDH                     IREF
-  |  |  |  |  |  |   |   |                |                         |
- +-------------------------+     +------------------+       +-------------+
- | column_control          |---->| word-line drivers|------>| WL[15:0]    |--- array, 16 x 16
- | registers, decode,      |---->| column drivers   |       +-------------+    access device + MTJ
- | read and write timing   |     +------------------+              |           BL[15:0], SL[15:0]
- +-------------------------+              |                        v
-     | sense_en     ^ c0..c3              v                 column switches (sg13_hv)
- +--------+   +---------------+   +---------------+         |            |
- | strobe |-->| 4 StrongARM   |<--| 5 sense legs  |<-- BLC -+-- SLC -- read return
- +--------+   | + SR latches  |   | IR, clamp,    |         |
-              +---------------+   | isolation     |   write driver (H-bridge, sg13_hv)
-                                  +---------------+         ^
-                                  | ref column    |    bias (IREF mirrors, VCLAMP, VPRE)
-                                  | rppd + trim   |
-                                  +---------------+
+ RA CA RE W0 W1 WW TRIM CLK          VDDH                        IREF
+  |  |  |  |  |  |   |   |             |                            |
+ +-------------------------+  +--------------------+        +--------------+
+ | column_control          |->| word-line drivers  |------->| WL[15:0]     |--- array, 16 x 16
+ | registers, decode,      |->| column switches,   |        +--------------+    access device + MTJ
+ | read and write timing   |  | hv dummies         |               |            BL[15:0], SL[15:0]
+ +-------------------------+  +--------------------+               v
+   | sense_en  ^ c0..c3  ^ wl_go                     BLC ----------+--- SLC --- read return
+   v           |         |                            |
+ +---------------------+   +------------------+       |       write driver (H-bridge, sg13_hv)
+ | strobe              |-->| 4 comparators    |       |             ^
+ | MIM delays on VBN:  |   | 10 fF coupling,  |   +---------------------------+
+ | PRE PBL WLUP AZ STB |   | StrongARM, DONE, |<--| 5 sense legs: clamp,      |<-- VBL source
+ | LD once all DONE    |   | SR latch on LD   |   | NMOS cascode, IR source,  |    (replica clamp,
+ +---------------------+   | + 6 dummies on   |   | bit-line hold at VBL      |     RC filter)
+          |                |   ref nodes      |   +---------------------------+
+          v                +------------------+   | ref column: rppd units,   |
+   replica word line                               | trim at the grounded end, |
+   (16 access loads) ----------------------------->| replica bit lines         |
+                                                   +---------------------------+
+                          bias: IREF mirrors, VBP, VBPC, VCAS, VCLAMP replica, VPRE follower, VR
  Outputs: DOUT FL FU FH
 ```
 
