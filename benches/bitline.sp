@@ -59,11 +59,14 @@ xck0 bl0 sl0 cs0 VDDH 0 col_keeper
 xckl bll sll 0 VDDH 0 col_keeper m=15
 xret slc ret rets read_return
 xwd blc slc IREF wr_off wr_off wr_off wr_off VDD VDDH 0 write_driver
-xkeep sen wr_off wr_off blc slc VDD VDDH 0 line_keeper
+xkeep sen wr_off wr_off blc slc VDD VDDH 0 keep line_keeper
 xarr 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 bl0 sl0 bll sll 0 bench_array rh={rcell}
 
 * reference column
-xref bx0 bx1 bx2 bx3 tr0 tr1 tr2 tr3 rets VDD VDDH 0 ref_column
+* replica word line from the word line's own input, loaded like a word line of sixteen access devices
+xrwl wl_in rwl rwlb VDD VDDH 0 wl_driver
+xrwa 0 rwl 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=16
+xref bx0 bx1 bx2 bx3 tr0 tr1 tr2 tr3 rets rwl keep VDD VDDH 0 ref_column
 
 * stand-in sense legs: precharge switch, isolation device and its half-size dummies, gate resistors
 xrgi iso isog 0 rppd w=0.5u l=12u m=1 b=0

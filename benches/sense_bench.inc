@@ -35,10 +35,10 @@ xcs0 bl0 sl0 blc slc cs0 csb0 0 col_select
 xcsl bll sll blc slc 0 VDDH 0 col_select m=15
 xret slc ret rets read_return
 xwd blc slc IREF wr_off wr_off wr_off wr_off VDD VDDH 0 write_driver
-xkeep sen wr_off wr_off blc slc VDD VDDH 0 line_keeper
+xkeep sen wr_off wr_off blc slc VDD VDDH 0 keep line_keeper
 xck0 bl0 sl0 cs0 VDDH 0 col_keeper
 xckl bll sll 0 VDDH 0 col_keeper m=15
-xsense blc rets ret sen sen tr0 tr1 tr2 tr3 c0 c1 c2 c3 wl_go IREF VDD VDDH 0 sense_core
+xsense blc rets ret sen sen tr0 tr1 tr2 tr3 c0 c1 c2 c3 wl_go keep IREF VDD VDDH 0 sense_core
 
 * array with the cell under test on row 9
 xarr 0 0 0 0 0 0 0 0 0 wl 0 0 0 0 0 0 bl0 sl0 bll sll 0 bench_array rh={rcell}

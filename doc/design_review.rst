@@ -38,10 +38,11 @@ run outside the configured benches, on the schematic.
      - Matched-leg integrating sense: every leg has the same cascoded source on a static gate line
        held by MIM capacitors, and every node starts from the same precharge level.
      - Bench ``orders``, row ``read_orders``: reads in the orders U then H, H then U, L then U and
-       H then 0 at tt, slow and fast, schematic, with the logic on XSPICE digital gates. All 17
-       reads and holds decode at tt and at fast; at slow 12 of 17 miss, because the slow corner
-       runs with a trim code that centres no threshold (open). The read bench runs the same
-       first eight reads with the logic on transistors and decodes all eight at tt. The extracted
+       H then 0 at tt, slow and fast, schematic, with the logic on XSPICE digital gates. In the
+       configuration run 2 of 17 reads and holds missed at tt, 3 at fast and 7 at slow (open; the
+       misses at tt were the reads right after a write, DR-36, and at slow the comparators are too
+       slow, DR-24). The read bench runs the same first eight reads with the logic on transistors
+       and decodes all eight at tt. The extracted
        core and the step bench per comparator are not built (open).
    * - DR-3
      - The offset budget left out the series resistance and the clamp compression; t0 came to 2.3
@@ -285,7 +286,7 @@ run outside the configured benches, on the schematic.
      - Replica bit lines were mostly MIM, so the data-to-replica ratio moved by 2 to 3 percent.
      - medium
      - Replica lines from the data line's own devices with 1.2 um of MIM for fine matching.
-     - Bench ``bitline``, row ``bitline_ratio``: 0.07 percent at tt.
+     - Bench ``bitline``, row ``bitline_ratio``: 0.07 to 0.40 percent at tt, slow and fast (met).
    * - DR-29
      - VBPC sat only 58 to 75 mV below VBP, and IR was dumped to VSS for the whole cycle.
      - medium
@@ -328,12 +329,34 @@ run outside the configured benches, on the schematic.
        bit lines had been released.
      - high
      - Bridges at 20 ps.
-     - Bench ``orders`` at tt: 15 of 17 reads right (design note on the bridge delay).
+     - Bench ``orders`` at tt: 15 of 17 reads right in the configuration run, both misses the read
+       right after a write (DR-36); design note on the bridge delay.
    * - DR-35
      - The first reads of the column benches came before the sense bias had settled at slow.
      - medium
      - The column benches read from 1.1 us on; the datasheet states the power-up time.
      - Benches ``column``, ``orders`` and ``read``.
+   * - DR-36
+     - The first read after a write misread a P cell as L (column bench at tt and fs, orders bench
+       at tt and fast): the write driver's pull-downs stayed on for about 3 ns into the read and
+       held BLC near VSS through the bit-line hold and release.
+     - high
+     - Each pull-down gate stage takes the level shifter's fast-falling p_h through a small
+       inverter instead of p_l, which rises only through the shifter's weak PMOS. The gates fall
+       to 0 within 0.5 ns of the discharge enable.
+     - A short deck cut from the column bench at tt (two writes, three reads): every read right
+       (design note on the read right after a write); bench ``write`` at five corners still met;
+       benches ``column`` and ``orders`` at tt after the fix (README).
+   * - DR-37
+     - The replica bit lines floated up to about 0.30 V while idle and during writes, while the
+       data line was held at VSS, so a read after idle or writes started from other line voltages
+       than a read after a read.
+     - medium
+     - The replica lines and their source-side copies take the line keeper's gate (KEEP) on
+       their keeper-junction copies, so all five lines sit at VSS while idle.
+     - Bench ``bitline`` at five corners after the change: ratio 0.07 to 0.40 percent (met);
+       bit line to VBL at the word line 12.0 mV at tt and 24.7 mV at slow (row ``bitline_start``,
+       open).
    * - R2-1
      - Pins that change just after the rising edge cut a read off when the live pin falls, and
        shorten a two-cycle write, so the discharge half cycle is lost.

@@ -79,12 +79,12 @@ xck15 BL15 SL15 cs15 VDDH VSS col_keeper
 
 * read return and sense core
 xret slc ret rets read_return
-xsense blc rets ret sense_en ret_en trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 wl_go IREF VDD VDDH
-+ VSS sense_core
+xsense blc rets ret sense_en ret_en trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 wl_go keep IREF VDD
++ VDDH VSS sense_core
 
 * write driver
 xwd blc slc IREF wr0_on wr1_on wr_weak wr_dis VDD VDDH VSS write_driver
 
 * hold BLC and SLC at VSS unless a read or a write drives them
-xkeep sense_en wr0_on wr1_on blc slc VDD VDDH VSS line_keeper
+xkeep sense_en wr0_on wr1_on blc slc VDD VDDH VSS keep line_keeper
 .ends

@@ -1,5 +1,5 @@
 * unasense sense core
-.subckt sense_core BLC RETS RET sense_en ret_en trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 wl_go
+.subckt sense_core BLC RETS RET sense_en ret_en trim_q0 trim_q1 trim_q2 trim_q3 c0 c1 c2 c3 wl_go keep
 + IREF VDD VDDH VSS
 
 * read gates
@@ -22,7 +22,8 @@ xleg0 sn0 bx0 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_le
 xleg1 sn1 bx1 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
 xleg2 sn2 bx2 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
 xleg3 sn3 bx3 vbp vbpc vcas vclamp vpre vbl pre pbl en iso isob VDD VSS sense_leg
-xref bx0 bx1 bx2 bx3 trim_q0 trim_q1 trim_q2 trim_q3 RETS rwl VDD VDDH VSS ref_column
+* the replica bit lines take the data line's idle keeper gate, so every line starts a read from VSS
+xref bx0 bx1 bx2 bx3 trim_q0 trim_q1 trim_q2 trim_q3 RETS rwl keep VDD VDDH VSS ref_column
 
 * comparators, all fired by one tap
 xcmp0 snd sn0 az stb ld vr c0 done0 VDD VSS comparator

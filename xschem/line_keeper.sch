@@ -13,6 +13,7 @@ C {iopin.sym} 560 -140 0 0 {name=p5 lab=SLC}
 C {iopin.sym} 700 -140 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 840 -140 0 0 {name=p7 lab=VDDH}
 C {iopin.sym} 980 -140 0 0 {name=p8 lab=VSS}
+C {opin.sym} 1120 -140 0 0 {name=p9 lab=KEEP}
 T {idle detect} -60 10 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPA w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=VDD}
@@ -103,11 +104,11 @@ C {lab_pin.sym} 280 850 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 280 820 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 820 0 0 {name=MP4 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 790 0 1 {name=l65 lab=VDDH}
-C {lab_pin.sym} 540 850 0 1 {name=l66 lab=keep}
+C {lab_pin.sym} 540 850 0 1 {name=l66 lab=KEEP}
 C {lab_pin.sym} 500 820 0 0 {name=l67 lab=kb}
 C {lab_pin.sym} 540 820 0 1 {name=l68 lab=VDDH}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 820 0 0 {name=MN4 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 790 0 1 {name=l69 lab=keep}
+C {lab_pin.sym} 800 790 0 1 {name=l69 lab=KEEP}
 C {lab_pin.sym} 760 820 0 0 {name=l70 lab=kb}
 C {lab_pin.sym} 800 850 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 800 820 0 1 {name=l72 lab=VSS}
@@ -117,18 +118,18 @@ C {lab_pin.sym} 1040 790 0 1 {name=l73 lab=kb}
 C {lab_pin.sym} 1040 850 0 1 {name=l74 lab=VSS}
 T {wire load} 1080 860 0 0 0.2 0.2 {}
 C {capa.sym} 1300 820 0 0 {name=CW4 value=4f m=1}
-C {lab_pin.sym} 1300 790 0 1 {name=l75 lab=keep}
+C {lab_pin.sym} 1300 790 0 1 {name=l75 lab=KEEP}
 C {lab_pin.sym} 1300 850 0 1 {name=l76 lab=VSS}
 T {wire load} 1340 860 0 0 0.2 0.2 {}
 T {keepers} -60 1010 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MKB w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l77 lab=BLC}
-C {lab_pin.sym} -20 1100 0 0 {name=l78 lab=keep}
+C {lab_pin.sym} -20 1100 0 0 {name=l78 lab=KEEP}
 C {lab_pin.sym} 20 1130 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 20 1100 0 1 {name=l80 lab=VSS}
 T {a few kohm, holds the idle line against coupling and leakage} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MKS w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1070 0 1 {name=l81 lab=SLC}
-C {lab_pin.sym} 240 1100 0 0 {name=l82 lab=keep}
+C {lab_pin.sym} 240 1100 0 0 {name=l82 lab=KEEP}
 C {lab_pin.sym} 280 1130 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 280 1100 0 1 {name=l84 lab=VSS}

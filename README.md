@@ -33,37 +33,44 @@ so a cell that a single-reference read would pass as a valid bit is flagged inst
 
 ## Results
 
-Every figure below names its bench and corner. All figures come from the schematic netlists; no
-layout is drawn yet, and no figure comes from the model. Each comes from a `signoff sim` run of the
-named bench, except where the row names the CI run.
+Every figure comes from the schematic netlists; no layout is drawn yet and no figure comes from
+the model. "Configuration run" is one `signoff run signoff/unasense.toml` of the whole
+configuration (8 cores, 3,433 s wall), made before the write driver's pull-down release and the
+replica line keepers; rows rerun after those changes name their `signoff sim` bench run.
 
-| Row | Limit | Figure | Corner | Bench | Status |
+| Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | column | met |
-| classification: misclassified reads | 0 at every corner | 0 of 32 at tt and sf, 1 at fast, 2 at fs, 18 at slow (CI run) | all | column | open |
-| read orders (U then H, H then U, L then U, H then 0, after W1 into H, illegal enables) | 0 misses | 0 of 17 at tt and fast, 12 of 17 at slow | tt, fast, slow | orders | open at slow |
-| read.vmtj_v: voltage across a good MTJ | 0.08 V at fast | 0.271 V (0.263 V at tt), CI run | fast | read | open |
-| read.idd_ua: VDD current, continuous read | 300 uA at tt | 350.9 uA | tt | read | open |
-| read.access_ns | 6 ns at slow | no figure at slow (not finished in 30 minutes), 7.72 ns at tt, CI run | slow | read | open |
-| write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | every corner, 5 and 10 kohm | write | met |
-| write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | every corner, 5 and 10 kohm | write | met |
-| trimmed thresholds, no mismatch | 2 % | -0.12, +0.38, +0.38, +1.88 % at tt (code 8); no value, -7.62, -6.88, +3.37 % at fast, CI run | tt, fast | offset | met at tt, open at fast |
-| series resistance of the data path | 400 ohm at tt | 362.6 ohm | tt | offset | met |
-| offset sigma at each threshold | 2 % over 40 samples | no sigma: 27 to 38 of 40 samples gave no value (outside the 8 % bracket or unsettled), CI run | tt | offset | open |
-| power-up with the flops forced to a write, both supply orders | cell and driver current 0.5 and 0.1 uA, cell unchanged | under 1 nA in the cell and the driver once both supplies are up, cell stays P | tt | powerup | met |
+| column_typical: misclassified reads | 0 | 0 of 32, every write landed (2 of 32 before the pull-down release) | tt | bench column at tt after the release, 1,758 CPU s | met |
+| classification: misclassified reads | 0 at every corner | 2 at tt and fs, 4 at fast, 0 at sf, 24 at slow | all | configuration run, bench column | open |
+| read_orders: misses of 17 reads and holds | 0 | 0 at tt after the pull-down release (2 before it), 3 at fast, 7 at slow | tt, fast, slow | bench orders at tt after the release; configuration run at fast and slow | met at tt, open |
+| read access, word line to last flag | 6 ns at slow | no figure at slow (reads misdecode); 6.87 ns where a flag changed; 4.63 ns at tt | slow | configuration run, bench read | open |
+| read voltage across a good MTJ | 0.08 V at fast | 0.268 V printed at fast, not taken (two reads misdecoded); 0.247 V at tt | fast | configuration run, bench read | open |
+| VDD current, continuous read | 300 uA at tt | 383.06 uA | tt | configuration run, bench read | open |
+| comparator: 1 mV decision, STB to DONE | 0.6 ns | 1.00 ns tt, 0.67 fast, 0.80 fs, 1.47 sf, undecided at slow | all | configuration run, bench comparator | open |
+| comparator: wrong or undecided signs | 0 | 0 at four corners, 2 of 8 at slow | all | configuration run, bench comparator | open at slow |
+| sense node capacitance, data and reference | 55 fF | 49.8 to 52.9 fF | all | configuration run, bench leg | met |
+| read source margins to saturation | above 0 | 23 mV or more | all | configuration run, bench leg | met |
+| data to replica bit-line capacitance | 0.5 % | 0.07 to 0.40 % | tt, slow, fast | bench bitline after the keepers | met |
+| bit line to VBL when the word line rises | 10 mV | 12.0 mV tt, 24.7 slow, 2.8 fast, 4.1 sf, 0.8 fs | all | bench bitline after the keepers | open |
+| trimmed thresholds, no mismatch | 2 % | -1.5, +0.5, +1.5 %, 3 RAP above +8 % at tt; -6.5, +1.5, +4.5 %, 3 RAP above +8 % at fast | tt, fast | configuration run, bench offset | open |
+| offset sigma at each threshold, 40 samples | 2 % | no sigma: 22 to 35 of 40 samples outside the 8 % bracket | tt | configuration run, bench offset | open |
+| series resistance of the data path | 400 ohm | 981.9 ohm | tt | configuration run, bench offset | open |
+| write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | all, 5 and 10 kohm | bench write after the pull-down release | met |
+| write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | all, 5 and 10 kohm | bench write after the pull-down release | met |
+| write driver idle current | 0.1 uA | 0.0054 uA | all | bench write after the pull-down release | met |
+| power-up, flops forced to a write, both supply orders | cell 0.5 uA, driver 0.1 uA, cell unchanged | 0.39 nA, 0.20 nA, cell stays P | tt | bench powerup after the pull-down release | met |
+| power-up VDDH current | 1 uA | 6.53 uA (the VPRE follower's gate bias) | tt | bench powerup after the pull-down release | open |
 | model, BIST and flow rows | | not built | | | open |
 
-The write figures come from runs of bench write at each corner while the write path was designed,
-and the CI run gave the same range. The other figures come from one `signoff sim` run of the named
-bench at tt on the schematic. The column and orders benches simulate column_control's synthesised
-gate netlist on XSPICE digital gates, written by `rtl/netlist_xspice.py`. The column bench runs 97
-cycles at tt in 2,725 s (28.1 s a cycle) and the orders bench 21 cycles in 807 s. The read bench
-keeps the logic on transistors for the supply-current row, runs eight reads, and takes about
-1,000 s at tt with xtrtol 7, which gives access 0.27 ns shorter than trtol 1 on the same bench.
-The offset bench takes about 500 s a sample. The column, orders and read benches print their cycle
-count and run time as `cycles`, `run_s` and `run_s_per_cycle`. The last whole CI run on 8 cores
-took 3,956 s and ended SIGNOFF OPEN, every failure on the pending list, with the same figures as
-the run before it.
+The read right after a write misread because the write driver's pull-downs stayed on for about
+3 ns into the read (design note on the read right after a write). With the release fixed, a short
+deck cut from the column bench (two writes, then three reads, tt) read every cell right, and so
+did the column bench at tt (0 of 32) and the orders bench at tt (0 of 17).
+
+The column bench runs 97 cycles at 1,884 to 2,049 CPU s a corner (19.4 to 20.4 s a cycle), the
+orders bench 21 cycles in 559 to 586 s, the read bench 8 cycles in 640 s at tt (logic on
+transistors), and the offset bench about 5 minutes a sample. Each bench prints its cycle count and
+run time as `cycles`, `run_s` and `run_s_per_cycle`.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 

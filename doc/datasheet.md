@@ -11,14 +11,19 @@ A read takes the high half of one 20 ns cycle. The rising edge of CLK registers 
 address, and the column switch, the isolation devices of the five sense legs, the read return and
 the VBL source turn on. The strobe then runs the read from the sense enable:
 
-| Step | Starts at tt (after the clock edge) | What happens |
+| Step | At tt, after the clock edge | What happens |
 |---|---|---|
-| precharge | 0 | every bit line, real and replica, is held at VBL through the leg's bit-line switch; every sense node is held at VPRE |
-| word line | 1.3 ns (wl_go) | the read's word line and the replica word line of the reference column rise together |
-| settle | 2.6 ns | the bit lines are released about 0.5 ns after the replica word line is up; the sense nodes stay at VPRE while the clamps carry their lines |
-| development | 3.4 ns | each sense node integrates its read current source (4.6 uA) minus its leg current on about 51 fF |
-| tap | 5.2 ns | the four comparators and six dummy comparators fire together |
-| load | when all four have decided | the SR latches take the decisions together (LD) and hold them until the next read |
+| precharge | 0.2 ns (sense enable) | every bit line, real and replica, is held at VBL through the leg's bit-line switch; every sense node is held at VPRE |
+| word line | 2.0 ns (50 percent of 3.3 V) | the read's word line and the replica word line of the reference column rise together |
+| settle | 3.0 ns | the bit lines are released once the replica word line is up; the sense nodes stay at VPRE while the clamps carry their lines |
+| development | 3.7 ns | each sense node integrates its read current source minus its leg current on about 51 fF |
+| tap | 5.4 ns | the four comparators and six dummy comparators fire together |
+| load | 6.3 ns (LD) | once all four have decided, the SR latches take the decisions together and hold them until the next read |
+
+The step times come from a short deck cut from the column bench (two writes, then three reads, at
+tt on the schematic, edges at half the supply), and agree within 0.1 ns over its three reads; they
+are not a committed bench's figures. Between reads, and while the column is idle, the line keeper
+holds BLC, SLC and the four replica bit lines at VSS, so every read starts from the same state.
 
 Each comparator couples its two sense nodes into a StrongARM through 10 fF MIM capacitors, with
 both input gates reset to one level (VR, about 0.3 V) while AZ is high, so the StrongARM works
