@@ -41,8 +41,8 @@ replica line keepers; rows rerun after those changes name their `signoff sim` be
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
 | column_typical: misclassified reads | 0 | 0 of 32, every write landed (2 of 32 before the pull-down release) | tt | bench column at tt after the release, 1,758 CPU s | met |
-| classification: misclassified reads | 0 at every corner | 2 at tt and fs, 4 at fast, 0 at sf, 24 at slow | all | configuration run, bench column | open |
-| read_orders: misses of 17 reads and holds | 0 | 0 at tt after the pull-down release (2 before it), 3 at fast, 7 at slow | tt, fast, slow | bench orders at tt after the release; configuration run at fast and slow | met at tt, open |
+| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, fast, sf and fs, 24 at slow (before the release: 2 at tt and fs, 4 at fast) | all | bench column after the pull-down release | open at slow |
+| read_orders: misses of 17 reads and holds | 0 | 0 at tt and fast, 7 at slow (2 at tt and 3 at fast before the release) | tt, fast, slow | bench orders after the pull-down release | met at tt and fast, open at slow |
 | read access, word line to last flag | 6 ns at slow | no figure at slow (reads misdecode); 6.87 ns where a flag changed; 4.63 ns at tt | slow | configuration run, bench read | open |
 | read voltage across a good MTJ | 0.08 V at fast | 0.268 V printed at fast, not taken (two reads misdecoded); 0.247 V at tt | fast | configuration run, bench read | open |
 | VDD current, continuous read | 300 uA at tt | 383.06 uA | tt | configuration run, bench read | open |
@@ -65,10 +65,10 @@ replica line keepers; rows rerun after those changes name their `signoff sim` be
 The read right after a write misread because the write driver's pull-downs stayed on for about
 3 ns into the read (design note on the read right after a write). With the release fixed, a short
 deck cut from the column bench (two writes, then three reads, tt) read every cell right, and so
-did the column bench at tt (0 of 32) and the orders bench at tt (0 of 17).
+did the column bench at tt, fast, sf and fs (0 of 32) and the orders bench at tt and fast (0 of 17).
 
-The column bench runs 97 cycles at 1,884 to 2,049 CPU s a corner (19.4 to 20.4 s a cycle), the
-orders bench 21 cycles in 559 to 586 s, the read bench 8 cycles in 640 s at tt (logic on
+The column bench runs 97 cycles in 1,682 to 1,787 CPU s a corner (17.3 to 18.4 s a cycle, 1,758 s
+at tt), the orders bench 21 cycles in 513 to 606 s, the read bench 8 cycles in 640 s at tt (logic on
 transistors), and the offset bench about 5 minutes a sample. Each bench prints its cycle count and
 run time as `cycles`, `run_s` and `run_s_per_cycle`.
 
