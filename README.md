@@ -34,36 +34,37 @@ so a cell that a single-reference read would pass as a valid bit is flagged inst
 ## Results
 
 Every figure comes from the schematic netlists; no layout is drawn yet and no figure comes from
-the model. "Configuration run" is one `signoff run signoff/unasense.toml` of the whole
-configuration (8 cores, 3,433 s wall), made before the write driver's pull-down release and the
-replica line keepers; rows rerun after those changes name their `signoff sim` bench run.
+the model. "CI run" is the `.ci/run` of this commit's code on a fresh clone (8 cores, 3,427 s wall,
+about 416 CPU minutes, ended SIGNOFF OPEN with every failure on the pending list). Rows that name
+a bench run come from `signoff sim` of that bench on the same netlists.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| column_typical: misclassified reads | 0 | 0 of 32, every write landed (2 of 32 before the pull-down release) | tt | bench column at tt after the release, 1,758 CPU s | met |
-| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, fast, sf and fs, 24 at slow (before the release: 2 at tt and fs, 4 at fast) | all | bench column after the pull-down release | open at slow |
-| read_orders: misses of 17 reads and holds | 0 | 0 at tt and fast, 7 at slow (2 at tt and 3 at fast before the release) | tt, fast, slow | bench orders after the pull-down release | met at tt and fast, open at slow |
-| read access, word line to last flag | 6 ns at slow | no figure at slow (reads misdecode); 6.87 ns where a flag changed; 4.63 ns at tt | slow | configuration run, bench read | open |
-| read voltage across a good MTJ | 0.08 V at fast | 0.268 V printed at fast, not taken (two reads misdecoded); 0.247 V at tt | fast | configuration run, bench read | open |
-| VDD current, continuous read | 300 uA at tt | 383.06 uA | tt | configuration run, bench read | open |
-| comparator: 1 mV decision, STB to DONE | 0.6 ns | 1.00 ns tt, 0.67 fast, 0.80 fs, 1.47 sf, undecided at slow | all | configuration run, bench comparator | open |
-| comparator: wrong or undecided signs | 0 | 0 at four corners, 2 of 8 at slow | all | configuration run, bench comparator | open at slow |
-| sense node capacitance, data and reference | 55 fF | 49.8 to 52.9 fF | all | configuration run, bench leg | met |
-| read source margins to saturation | above 0 | 23 mV or more | all | configuration run, bench leg | met |
-| data to replica bit-line capacitance | 0.5 % | 0.07 to 0.40 % | tt, slow, fast | bench bitline after the keepers | met |
-| bit line to VBL when the word line rises | 10 mV | 12.0 mV tt, 24.7 slow, 2.8 fast, 4.1 sf, 0.8 fs | all | bench bitline after the keepers | open |
-| trimmed thresholds, no mismatch | 2 % | -1.5, +0.5, +1.5 %, 3 RAP above +8 % at tt; -6.5, +1.5, +4.5 %, 3 RAP above +8 % at fast | tt, fast | configuration run, bench offset | open |
-| offset sigma at each threshold, 40 samples | 2 % | no sigma: 22 to 35 of 40 samples outside the 8 % bracket | tt | configuration run, bench offset | open |
-| series resistance of the data path | 400 ohm | 981.9 ohm | tt | configuration run, bench offset | open |
-| write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | all, 5 and 10 kohm | bench write after the pull-down release | met |
-| write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | all, 5 and 10 kohm | bench write after the pull-down release | met |
-| write driver idle current | 0.1 uA | 0.0054 uA | all | bench write after the pull-down release | met |
-| power-up, flops forced to a write, both supply orders | cell 0.5 uA, driver 0.1 uA, cell unchanged | 0.39 nA, 0.20 nA, cell stays P | tt | bench powerup after the pull-down release | met |
-| power-up VDDH current | 1 uA | 6.53 uA (the VPRE follower's gate bias) | tt | bench powerup after the pull-down release | open |
+| column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | CI run, bench column (1,758 CPU s in its own run) | met |
+| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, fast, sf and fs, 24 at slow | all | CI run, bench column | open at slow |
+| read_orders: misses of 17 reads and holds | 0 | 0 at tt and fast, 7 at slow | tt, fast, slow | CI run, bench orders | met at tt and fast, open at slow |
+| read access, word line to last flag | 6 ns at slow | no figure at slow (reads misdecode); 4.67 ns at tt, 3.91 ns at fast | slow | CI run, bench read | open |
+| read voltage across a good MTJ | 0.08 V at fast | 0.268 V (0.247 V at tt) | fast | CI run, bench read | open |
+| VDD current, continuous read | 300 uA at tt | 384.36 uA | tt | CI run, bench read | open |
+| comparator: 1 mV decision, STB to DONE | 0.6 ns | 1.00 ns tt, 0.67 fast, 0.80 fs, 1.47 sf, undecided at slow | all | CI run, bench comparator | open |
+| comparator: wrong or undecided signs | 0 | 0 at four corners, 2 of 8 at slow | all | CI run, bench comparator | open at slow |
+| sense node capacitance, data and reference | 55 fF | 49.8 to 52.9 fF | all | CI run, bench leg | met |
+| read source margins to saturation | above 0 | 23 mV or more | all | CI run, bench leg | met |
+| data to replica bit-line capacitance | 0.5 % | 0.07 to 0.40 % | tt, slow, fast | CI run, bench bitline | met |
+| bit line to VBL when the word line rises | 10 mV | 12.0 mV tt, 24.7 slow, 2.8 fast, 4.1 sf, 0.8 fs | all | CI run, bench bitline | open |
+| trimmed thresholds, no mismatch | 2 % | -1.5, +0.5, +1.5 %, 3 RAP above +8 % at tt; -6.5, +0.5, +4.5 %, 3 RAP above +8 % at fast | tt, fast | CI run, bench offset | open |
+| offset sigma at each threshold, 40 samples | 2 % | no sigma: 15, 21, 20 and 34 of 40 samples outside the 8 % bracket | tt | CI run, bench offset | open |
+| series resistance of the data path | 400 ohm | 981.9 ohm | tt | CI run, bench offset | open |
+| write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | all, 5 and 10 kohm | CI run, bench write | met |
+| write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | all, 5 and 10 kohm | CI run, bench write | met |
+| write driver idle current | 0.1 uA | 0.0054 uA | all | CI run, bench write | met |
+| power-up, flops forced to a write, both supply orders | cell 0.5 uA, driver 0.1 uA, cell unchanged | 0.39 pA, 0.20 pA, cell stays P | tt | CI run, bench powerup | met |
+| power-up VDDH current | 1 uA | 6.53 uA (the VPRE follower's gate bias) | tt | CI run, bench powerup | open |
 | model, BIST and flow rows | | not built | | | open |
 
 The read right after a write misread because the write driver's pull-downs stayed on for about
-3 ns into the read (design note on the read right after a write). With the release fixed, a short
+3 ns into the read (design note on the read right after a write); before the fix a whole-configuration run misread 2
+of 32 at tt and fs and 4 at fast, and the orders bench 2 at tt and 3 at fast. With the release fixed, a short
 deck cut from the column bench (two writes, then three reads, tt) read every cell right, and so
 did the column bench at tt, fast, sf and fs (0 of 32) and the orders bench at tt and fast (0 of 17).
 
