@@ -25,13 +25,14 @@ xrvbl vbls vbl 0 rppd w=10u l=2u m=1 b=0
 * With st=1 every input sits at its read-state level for the operating point and the AC analysis.
 vsen a_sen 0 pwl(0 {vdd*(1-st)} {tc1} {vdd*(1-st)} {tc1+50p} 0 {tc1+10n} 0 {tc1+10.05n} {vdd}
 + {tc2} {vdd} {tc2+50p} 0 {tc2+10n} 0 {tc2+10.05n} {vdd})
-vpre a_pre 0 pwl(0 {vdd} {tc1} {vdd} {tc1+50p} 0 {tc1+2.4n} 0 {tc1+2.45n} {vdd}
-+ {tc2} {vdd} {tc2+50p} 0 {tc2+2.4n} 0 {tc2+2.45n} {vdd})
+* PRE is the precharge gate at VDDH, as the sense core's driver gives it: high while idle and
+* through the settle phase, low from the release to the end of the read
+vpre pre 0 pwl(0 {vddh*(1-st)} {tc1+2.4n} {vddh*(1-st)} {tc1+2.7n} 0 {tc1+10n} 0 {tc1+10.3n} {vddh}
++ {tc2+2.4n} {vddh} {tc2+2.7n} 0 {tc2+10n} 0 {tc2+10.3n} {vddh})
 vpbl a_pbl 0 pwl(0 {vdd} {tc1} {vdd} {tc1+50p} 0 {tc1+1.6n} 0 {tc1+1.65n} {vdd}
 + {tc2} {vdd} {tc2+50p} 0 {tc2+1.6n} 0 {tc2+1.65n} {vdd})
 xisen sen a_sen VDDC 0 sg13g2_inv_1
 xbsen iren sen VDDC 0 sg13g2_buf_8
-xipre pre a_pre VDDC 0 sg13g2_inv_1
 xipbl pbl a_pbl VDDC 0 sg13g2_inv_1
 xdiso sen iso isob VDDC VDDH 0 wl_driver
 

@@ -49,28 +49,13 @@ C {lab_pin.sym} 1200 70 0 1 {name=l17 lab=VBP}
 C {lab_pin.sym} 1200 130 0 1 {name=l18 lab=IREN}
 T {returns the source's channel charge to VBP at each IREN edge} 1240 140 0 0 0.2 0.2 {}
 T {Sense node} -60 370 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MPRE w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 460 0 0 {name=MPRE w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l19 lab=VPRE}
-C {lab_pin.sym} -20 460 0 0 {name=l20 lab=preb}
+C {lab_pin.sym} -20 460 0 0 {name=l20 lab=PRE}
 C {lab_pin.sym} 20 490 0 1 {name=l21 lab=SN}
-C {lab_pin.sym} 20 460 0 1 {name=l22 lab=VDD}
-T {PMOS, because VPRE leaves an NMOS no gate drive at slow} 40 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 460 0 0 {name=MPREP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 430 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 280 460 0 0 {name=l24 lab=PRE}
-C {lab_pin.sym} 320 490 0 1 {name=l25 lab=preb}
-C {lab_pin.sym} 320 460 0 1 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MPREN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 1 {name=l27 lab=preb}
-C {lab_pin.sym} 580 460 0 0 {name=l28 lab=PRE}
-C {lab_pin.sym} 620 490 0 1 {name=l29 lab=VSS}
-C {lab_pin.sym} 620 460 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 460 0 0 {name=MIDLE w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 430 0 1 {name=l31 lab=VPRE}
-C {lab_pin.sym} 880 460 0 0 {name=l32 lab=IREN}
-C {lab_pin.sym} 920 490 0 1 {name=l33 lab=SN}
-C {lab_pin.sym} 920 460 0 1 {name=l34 lab=VDD}
-T {holds the node while idle} 940 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 460 0 1 {name=l22 lab=VSS}
+T {thick oxide with its gate at VDDH: a PMOS from VPRE passes about 1.6 uA at slow} 40 500 0 0 0.2 0.2 {}
+T {PRE is high while idle and through the settle phase, so the node starts every read at VPRE} 40 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 460 0 0 {name=CSN model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 430 0 1 {name=l35 lab=SN}
 C {lab_pin.sym} 1200 490 0 1 {name=l36 lab=VSS}
