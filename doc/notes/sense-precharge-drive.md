@@ -19,8 +19,14 @@ The precharge is now one thick-oxide NMOS a leg (1 um by 0.45 um), its gate take
 64 uA at 100 mV below VPRE at the same corner, and serves as the idle hold too, so PRE from the strobe
 is high while idle and through the settle phase. Its gate driver in the sense core pulls the line
 down through an 8 um thick-oxide NMOS driven straight from PRE's inverter, because the word-line level
-shifter took about 1 ns at slow to release it, after AZ had already fallen. The one-cell check is now
-a sense bench with two reads 10 ns apart, the second one judged.
+shifter took about 1 ns at slow to release it, 0.8 ns after AZ had fallen. With the driver the
+nodes are released about 0.3 ns after AZ falls at slow, so the offsets are stored first and the
+development starts at once. The one-cell check used here is a sense bench with two reads 10 ns apart, the second one judged (a scratch deck of
+benches/sense_bench.inc with a second clock edge, not a configured bench; the column bench judges
+back-to-back reads in CI).
 
-With the change, the two-read sense bench at slow (code 4) reads 2, 3, 5, 7.2, 10 and 40 kohm right
-in both reads, with the data node at 0.59 to 0.61 V at AZ in both.
+With the change, that bench at slow (code 4) reads 2, 3, 5 and 10 kohm right in both reads, with
+the data node at 0.59 to 0.61 V at AZ in both; at 7.2 and 40 kohm the comparators decided after the
+read window had closed, which the shorter strobe stages mend (design note on strobe delays). A
+six-read column deck at slow (rows 0 and 1 three times each, schematic, code 4) read all
+six right, with the nodes at 0.57 to 0.61 V at AZ and LD 8.5 to 8.7 ns after each clock edge.

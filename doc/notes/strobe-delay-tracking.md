@@ -10,3 +10,14 @@ to strobe 2.83 ns at tt, 4.00 ns at slow).
 
 The read enable first reached the legs through one kit inverter of the bench, with a 3 ns edge on
 its load of five legs, ten comparators and the VBL source. The strobe now buffers it (EN).
+
+At slow the flags were latched only about 0.2 ns before the clock's falling edge closed the read,
+and a comparator that needed 1.3 ns or more to decide was cut off (two-read sense bench at slow,
+code 4: LD 9.8 ns after the clock edge, none at 7.2 and 40 kohm). The stages after the word line
+are now shorter: the bit-line hold after the word line's edge on a 1.6 um MIM (was 2.2 um), the
+settle on 1.8 um (was 2.2 um) and the development on 3.2 um (was 3.6 um). EN's buffer is doubled
+(4u/2u, then 24u/12u), since it drives about 0.3 pF, most of it the legs' charge-return MIMs, and
+the AND of the four decisions has 2 um NMOS in its four-high stack and a 4u/2u output for the
+twenty latch gates. In the same bench (codes 4 at slow, 7 at tt and 8 at fast, set before the
+retrim that followed) LD now comes 8.97 ns after the clock edge at 7.2 kohm and
+9.5 ns at 40 kohm at slow, 5.9 and 6.3 ns at tt, and every read decodes right at slow, tt and fast.
