@@ -5,7 +5,7 @@ The plan of the column was reviewed before design work by reading and hand calcu
 specification. Two further cases came from a second reading of the plan (R2), DR-8 to DR-17 and
 DR-23 from runs of the first circuit at the typical, slow and fast corners, DR-18 to DR-22 from a
 review of the revised plan, and DR-24 to DR-30 from a review of the first circuit's read path.
-DR-31 to DR-35 were found while the rebuilt read path was integrated, and change the plan where
+DR-31 to DR-38 were found while the rebuilt read path was integrated, and change the plan where
 their fix says so. Each finding below gives the failing case, its severity, the fix and the test
 or run that covers it now. A status of *open* means the covering run does not exist yet or misses
 its limit, and the item stands in ``signoff/pending``. Figures of CI runs are in the README; the
@@ -357,6 +357,19 @@ run outside the configured benches, on the schematic.
      - Bench ``bitline`` at five corners after the change: ratio 0.07 to 0.40 percent (met);
        bit line to VBL at the word line 12.0 mV at tt and 24.7 mV at slow (row ``bitline_start``,
        open).
+   * - DR-38
+     - At slow every read after the first of a burst misdecoded (P as L, AP as H, or undecided):
+       the low-voltage PMOS precharge and idle devices had only VPRE as gate drive, passed about
+       1.6 uA at ss and -40 C, and left the sense nodes at 0.10 to 0.12 V when AZ fell.
+     - high
+     - One thick-oxide NMOS a leg, its gate at VDDH, precharges and holds the node (PRE high while
+       idle and through the settle phase); a driver in the sense core releases it from PRE's own
+       inverter, about 0.3 ns after AZ at slow. The strobe's hold, settle and development stages
+       are shorter so that every comparator decides inside the read window at slow.
+     - A six-read column deck at slow (design note on the precharge drive); bench ``column`` at
+       slow, 0 of 32 misclassified, and bench ``orders`` at slow, 0 of 17 missed (README). The
+       one-cell sense bench reads once from an operating point and cannot show it; the column
+       bench covers back-to-back reads.
    * - R2-1
      - Pins that change just after the rising edge cut a read off when the live pin falls, and
        shorten a two-cycle write, so the discharge half cycle is lost.

@@ -12,8 +12,9 @@ xbias IREF vbp vbpc vcas vclamp vpre vbn vr VDD VDDH VSS bias
 xvbl vbl en vclamp vbn VDD VSS vbl_source
 xstb sense_en vbn rwl done0 done1 done2 done3 wl_go en pbl pre az stb ld VDD VSS strobe
 * precharge gate driver: PRE raised to VDDH, so that thick-oxide pass devices hold the nodes at
-* VPRE at slow. The release must come before AZ falls, so the pull-down takes PRE's own inverter
-* and does not wait for the level shifter to flip (about 1 ns at slow through its 0.6u PMOS).
+* VPRE at slow. The nodes must be released right after AZ falls, or the development is cut short,
+* so the pull-down takes PRE's own inverter and does not wait for the level shifter to flip (about
+* 1 ns at slow through its 0.6u PMOS); the release comes about 0.3 ns after AZ at slow.
 xmpi pinb pre VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xmni pinb pre VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmpn1 pob pre VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1

@@ -13,11 +13,18 @@ its load of five legs, ten comparators and the VBL source. The strobe now buffer
 
 At slow the flags were latched only about 0.2 ns before the clock's falling edge closed the read,
 and a comparator that needed 1.3 ns or more to decide was cut off (two-read sense bench at slow,
-code 4: LD 9.8 ns after the clock edge, none at 7.2 and 40 kohm). The stages after the word line
-are now shorter: the bit-line hold after the word line's edge on a 1.6 um MIM (was 2.2 um), the
-settle on 1.8 um (was 2.2 um) and the development on 3.2 um (was 3.6 um). EN's buffer is doubled
-(4u/2u, then 24u/12u), since it drives about 0.3 pF, most of it the legs' charge-return MIMs, and
-the AND of the four decisions has 2 um NMOS in its four-high stack and a 4u/2u output for the
-twenty latch gates. In the same bench (codes 4 at slow, 7 at tt and 8 at fast, set before the
-retrim that followed) LD now comes 8.97 ns after the clock edge at 7.2 kohm and
-9.5 ns at 40 kohm at slow, 5.9 and 6.3 ns at tt, and every read decodes right at slow, tt and fast.
+code 4: LD 9.8 ns after the clock edge, none inside the window at 7.2 and 40 kohm). The stages after
+the word line are now shorter: the bit-line hold after the word line's edge on a 1.6 um MIM (was
+2.2 um), the settle on 1.7 um (was 2.2 um) and the development on 3.0 um (was 3.6 um). EN's buffer
+is doubled (4u/2u, then 24u/12u), since it drives about 0.3 pF, most of it the legs' charge-return
+MIMs, and the AND of the four decisions has 2 um NMOS in its four-high stack and a 4u/2u output for
+the twenty latch gates.
+
+In the two-read sense bench (codes 4 at slow, 6 at tt, 8 at fast) word line to LD is now 5.50 ns at
+7.2 kohm and 5.93 ns at 50 kohm at slow, 3.65 and 3.79 ns at tt, and 2.97 to 3.03 ns at fast, and
+every read decodes right. The 50 kohm read is the slowest because its 3 RAP comparator sees about
+12 mV at the strobe, with both of its nodes higher than those of the other pairs, so its PMOS
+inputs have less drive. In the read bench at slow, word line to the last output is 5.955 ns against
+6 ns (bench read at slow, schematic, logic on transistors); with the development on 3.2 um and the
+settle on 1.8 um it was 6.145 ns. The margin is 45 ps on the schematic, and the extracted core is
+not drawn.
