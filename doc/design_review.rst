@@ -364,12 +364,12 @@ run outside the configured benches, on the schematic.
      - high
      - One thick-oxide NMOS a leg, its gate at VDDH, precharges and holds the node (PRE high while
        idle and through the settle phase); a driver in the sense core releases it from PRE's own
-       inverter, about 0.3 ns after AZ at slow. The strobe's hold, settle and development stages
-       are shorter so that every comparator decides inside the read window at slow.
-     - A six-read column deck at slow (design note on the precharge drive); bench ``column`` at
-       slow, 0 of 32 misclassified, and bench ``orders`` at slow, 0 of 17 missed (README). The
-       one-cell sense bench reads once from an operating point and cannot show it; the column
-       bench covers back-to-back reads.
+       inverter, about 0.3 ns after AZ at slow.
+     - A six-read column deck at slow and a two-read sense deck at slow (design note on the
+       precharge drive); benches ``column``, ``orders`` and ``read`` in CI (README). The H reads at
+       slow still decide after the read window (DR-24, design note on strobe delays), so the slow
+       corner stays open. The one-cell sense bench reads once from an operating point and cannot
+       show this fault; the column bench covers back-to-back reads.
    * - R2-1
      - Pins that change just after the rising edge cut a read off when the live pin falls, and
        shorten a two-cycle write, so the discharge half cycle is lost.

@@ -37,7 +37,7 @@ def nor_buf(p, a, b, y):
             ("nlv", f"M{p}N1", (yb, a, "VSS", "VSS"), "w=0.5u l=0.13u ng=1 m=1", ""),
             ("nlv", f"M{p}N2", (yb, b, "VSS", "VSS"), "w=0.5u l=0.13u ng=1 m=1", "")] + inv(f"{p}K", yb, yc) + inv(f"{p}Y", yc, y, "4u", "2u", "drives five legs")
 
-P = dict(cwl="1.6u", nwl=4, cpbl="1.6u", npbl=4, cset="1.7u", nset=4, ct="3.0u", nt=4, dpw="0.3u", dnw="1u")
+P = dict(cwl="1.6u", nwl=4, cpbl="2.2u", npbl=4, cset="2.2u", nset=4, ct="3.6u", nt=4, dpw="0.3u", dnw="1u")
 P.update(dict(a.split("=") for a in sys.argv[2:]))
 pins = [("SEN", "i"), ("VBN", "i"), ("WLUP", "i"), ("DONE0", "i"), ("DONE1", "i"), ("DONE2", "i"), ("DONE3", "i"),
         ("WLGO", "o"), ("EN", "o"), ("PBL", "o"), ("PRE", "o"), ("AZ", "o"), ("STB", "o"), ("LD", "o"),

@@ -27,6 +27,8 @@ back-to-back reads in CI).
 
 With the change, that bench at slow (code 4) reads 2, 3, 5 and 10 kohm right in both reads, with
 the data node at 0.59 to 0.61 V at AZ in both; at 7.2 and 40 kohm the comparators decided after the
-read window had closed, which the shorter strobe stages mend (design note on strobe delays). A
-six-read column deck at slow (rows 0 and 1 three times each, schematic, code 4) read all
-six right, with the nodes at 0.57 to 0.61 V at AZ and LD 8.5 to 8.7 ns after each clock edge.
+read window had closed (design note on strobe delays). A six-read column deck at slow (rows 0 and 1
+three times each, schematic, code 4, with the shorter strobe stages that were later set aside) read
+all six right, with the nodes at 0.57 to 0.61 V at AZ and LD 8.5 to 8.7 ns after each clock edge.
+With the strobe stages as they are, the H reads at slow still decide after the window closes (two-read
+sense bench at 40 and 50 kohm), so the slow corner stays open.

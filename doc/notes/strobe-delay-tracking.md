@@ -11,20 +11,23 @@ to strobe 2.83 ns at tt, 4.00 ns at slow).
 The read enable first reached the legs through one kit inverter of the bench, with a 3 ns edge on
 its load of five legs, ten comparators and the VBL source. The strobe now buffers it (EN).
 
-At slow the flags were latched only about 0.2 ns before the clock's falling edge closed the read,
-and a comparator that needed 1.3 ns or more to decide was cut off (two-read sense bench at slow,
-code 4: LD 9.8 ns after the clock edge, none inside the window at 7.2 and 40 kohm). The stages after
-the word line are now shorter: the bit-line hold after the word line's edge on a 1.6 um MIM (was
-2.2 um), the settle on 1.7 um (was 2.2 um) and the development on 3.0 um (was 3.6 um). EN's buffer
-is doubled (4u/2u, then 24u/12u), since it drives about 0.3 pF, most of it the legs' charge-return
+At slow the flags are latched only about 0.2 ns before the clock's falling edge closes the read,
+and a comparator that needs 1.3 ns or more to decide is cut off (two-read sense bench at slow, code
+4: LD 9.8 ns after the clock edge, none inside the window at 40 and 50 kohm). EN's buffer is now
+doubled (4u/2u, then 24u/12u), since it drives about 0.3 pF, most of it the legs' charge-return
 MIMs, and the AND of the four decisions has 2 um NMOS in its four-high stack and a 4u/2u output for
-the twenty latch gates.
+the twenty latch gates. That alone does not bring the H reads inside the window at slow.
 
-In the two-read sense bench (codes 4 at slow, 6 at tt, 8 at fast) word line to LD is now 5.50 ns at
-7.2 kohm and 5.93 ns at 50 kohm at slow, 3.65 and 3.79 ns at tt, and 2.97 to 3.03 ns at fast, and
-every read decodes right. The 50 kohm read is the slowest because its 3 RAP comparator sees about
-12 mV at the strobe, with both of its nodes higher than those of the other pairs, so its PMOS
-inputs have less drive. In the read bench at slow, word line to the last output is 5.955 ns against
-6 ns (bench read at slow, schematic, logic on transistors); with the development on 3.2 um and the
-settle on 1.8 um it was 6.145 ns. The margin is 45 ps on the schematic, and the extracted core is
-not drawn.
+Shorter stages were tried and set aside. With the bit-line hold on a 1.6 um MIM (2.2 um), the settle
+on 1.7 um (2.2 um) and the development on 3.0 um (3.6 um), word line to the last output of the read
+bench at slow came to 5.955 ns against 6 ns, and the column bench at slow and the orders bench
+read every cell right at slow (0 of 32, 0 of 17; the orders bench also 0 of 17 at tt). But the column bench then
+misclassified 17 of 32 reads at fast and 14 at fs, and the orders bench missed 9 of 17 at fast:
+at 105 C the bit line is still charging by about 22 mV/ns through the development, which the
+replica lines copy only in part, and with a development of about 1 ns the U cell came within 1 to
+5 mV of the 1.3 RP threshold and the H cell within 2 mV of the 3 RAP threshold (two-row sense deck at
+fast, reads of row 0 then the U cell and of the U cell then the H cell). With the development on
+3.2 um and the settle on 1.8 um the access at slow was 6.145 ns and the fast reads were as
+marginal. The delays of the strobe track IR over C, so a development long enough at fast is too
+long at slow; the stages stay at 2.2, 2.2 and 3.6 um, and the slow corner's read window stays open
+(rows access and classification in the pending list).
