@@ -366,10 +366,11 @@ run outside the configured benches, on the schematic.
        idle and through the settle phase); a driver in the sense core releases it from PRE's own
        inverter, about 0.3 ns after AZ at slow.
      - A six-read column deck at slow and a two-read sense deck at slow (design note on the
-       precharge drive); benches ``column``, ``orders`` and ``read`` in CI (README). The H reads at
-       slow still decide after the read window (DR-24, design note on strobe delays), so the slow
-       corner stays open. The one-cell sense bench reads once from an operating point and cannot
-       show this fault; the column bench covers back-to-back reads.
+       precharge drive); in the CI run bench ``column`` misclassified 0 of 32 at every corner (row
+       ``classification`` met on the schematic) and bench ``orders`` missed 0 of 17 at slow and
+       fast. The read bench at slow (logic on transistors) still leaves 6 of 8 reads undecided
+       inside the window (DR-24, row ``access`` open). The one-cell sense bench reads once from an
+       operating point and cannot show this fault; the column bench covers back-to-back reads.
    * - R2-1
      - Pins that change just after the rising edge cut a read off when the live pin falls, and
        shorten a two-cycle write, so the discharge half cycle is lost.

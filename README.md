@@ -34,27 +34,30 @@ so a cell that a single-reference read would pass as a valid bit is flagged inst
 ## Results
 
 Every figure comes from the schematic netlists; no layout is drawn yet and no figure comes from
-the model. "CI run" is the `.ci/run` of this commit's code on a fresh clone (8 cores, 3,427 s wall,
-about 416 CPU minutes, ended SIGNOFF OPEN with every failure on the pending list). Rows that name
-a bench run come from `signoff sim` of that bench on the same netlists.
+the model. "CI run" is the `.ci/run` of the commit that brought the thick-oxide precharge, on a fresh
+clone with an empty HOME (8 cores, 3,278 s wall, ended SIGNOFF OPEN with every failure on the pending
+list). Its CPU total was not printed in full: the column, read and orders benches printed 11,825 CPU s
+between them (197 CPU minutes), and the 41 offset runs and the other benches come on top, so CI is
+over its 200 CPU-minute target. Rows that name a bench run come from `signoff sim` of that bench on
+the same netlists.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | CI run, bench column (1,758 CPU s in its own run) | met |
-| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, fast, sf and fs, 24 at slow | all | CI run, bench column | open at slow |
-| read_orders: misses of 17 reads and holds | 0 | 0 at tt and fast, 7 at slow | tt, fast, slow | CI run, bench orders | met at tt and fast, open at slow |
-| read access, word line to last flag | 6 ns at slow | no figure at slow (reads misdecode); 4.67 ns at tt, 3.91 ns at fast | slow | CI run, bench read | open |
-| read voltage across a good MTJ | 0.08 V at fast | 0.268 V (0.247 V at tt) | fast | CI run, bench read | open |
-| VDD current, continuous read | 300 uA at tt | 384.36 uA | tt | CI run, bench read | open |
-| comparator: 1 mV decision, STB to DONE | 0.6 ns | 1.00 ns tt, 0.67 fast, 0.80 fs, 1.47 sf, undecided at slow | all | CI run, bench comparator | open |
+| column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | CI run, bench column (1,859 CPU s) | met |
+| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, slow, fast, sf and fs | all | CI run, bench column (1,818 to 1,947 CPU s a corner) | met on the schematic; the extracted core is not drawn |
+| read_orders: misses of 17 reads and holds | 0 | 0 at slow and fast; at tt ngspice stopped (timestep too small at 1.305 us) | tt, fast, slow | CI run, bench orders | open |
+| read access, word line to last flag | 6 ns at slow | 6.993 ns at slow with 6 of 8 reads undecided in the window; 4.404 ns at tt | slow | CI run, bench read | open |
+| read voltage across a good MTJ | 0.08 V at fast | 0.270 V at fast (no row value: one flag did not change), 0.249 V at tt | fast | CI run, bench read | open |
+| VDD current, continuous read | 300 uA at tt | 389.75 uA | tt | CI run, bench read | open |
+| comparator: 1 mV decision, STB to DONE | 0.6 ns | 0.67 ns at fast, undecided at slow (comparator unchanged) | all | CI run, bench comparator | open |
 | comparator: wrong or undecided signs | 0 | 0 at four corners, 2 of 8 at slow | all | CI run, bench comparator | open at slow |
-| sense node capacitance, data and reference | 55 fF | 49.8 to 52.9 fF | all | CI run, bench leg | met |
+| sense node capacitance, data and reference | 55 fF | 49.2 to 52.2 fF | all | CI run, bench leg | met |
 | read source margins to saturation | above 0 | 23 mV or more | all | CI run, bench leg | met |
 | data to replica bit-line capacitance | 0.5 % | 0.07 to 0.40 % | tt, slow, fast | CI run, bench bitline | met |
-| bit line to VBL when the word line rises | 10 mV | 12.0 mV tt, 24.7 slow, 2.8 fast, 4.1 sf, 0.8 fs | all | CI run, bench bitline | open |
-| trimmed thresholds, no mismatch | 2 % | -1.5, +0.5, +1.5 %, 3 RAP above +8 % at tt; -6.5, +0.5, +4.5 %, 3 RAP above +8 % at fast | tt, fast | CI run, bench offset | open |
-| offset sigma at each threshold, 40 samples | 2 % | no sigma: 15, 21, 20 and 34 of 40 samples outside the 8 % bracket | tt | CI run, bench offset | open |
-| series resistance of the data path | 400 ohm | 981.9 ohm | tt | CI run, bench offset | open |
+| bit line to VBL when the word line rises | 10 mV | 0.8 to 24.7 mV, above 10 mV at tt and slow | all | CI run, bench bitline | open |
+| trimmed thresholds, no mismatch | 2 % | -3.5, -2.5, -1.5 % at tt (code 6); -6.5, +0.5, +3.5 % at fast (code 8); 3 RAP outside the 8 % bracket | tt, fast | CI run, bench offset | open |
+| offset sigma at each threshold, 40 samples | 2 % | no sigma: 19, 30, 23 and 32 of 40 samples outside the 8 % bracket | tt | CI run, bench offset | open |
+| series resistance of the data path | 400 ohm | 981.0 ohm | tt | CI run, bench offset | open |
 | write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | all, 5 and 10 kohm | CI run, bench write | met |
 | write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | all, 5 and 10 kohm | CI run, bench write | met |
 | write driver idle current | 0.1 uA | 0.0054 uA | all | CI run, bench write | met |
@@ -62,16 +65,16 @@ a bench run come from `signoff sim` of that bench on the same netlists.
 | power-up VDDH current | 1 uA | 6.53 uA (the VPRE follower's gate bias) | tt | CI run, bench powerup | open |
 | model, BIST and flow rows | | not built | | | open |
 
-The read right after a write misread because the write driver's pull-downs stayed on for about
-3 ns into the read (design note on the read right after a write); before the fix a whole-configuration run misread 2
-of 32 at tt and fs and 4 at fast, and the orders bench 2 at tt and 3 at fast. With the release fixed, a short
-deck cut from the column bench (two writes, then three reads, tt) read every cell right, and so
-did the column bench at tt, fast, sf and fs (0 of 32) and the orders bench at tt and fast (0 of 17).
+Before the thick-oxide precharge the slow corner misclassified 24 of 32 reads: the low-voltage PMOS
+precharge passed about 1.6 uA at ss and -40 C, so from the second read of a burst on the sense nodes
+started near 0.1 V (design note on the precharge drive). Shorter strobe stages brought the read
+bench's access at slow to 5.955 ns with every read right, but cost 17 and 14 misclassified reads at
+fast and fs, and were set aside (design note on strobe delays).
 
-The column bench runs 97 cycles in 1,682 to 1,787 CPU s a corner (17.3 to 18.4 s a cycle, 1,758 s
-at tt), the orders bench 21 cycles in 513 to 606 s, the read bench 8 cycles in 640 s at tt (logic on
-transistors), and the offset bench about 5 minutes a sample. Each bench prints its cycle count and
-run time as `cycles`, `run_s` and `run_s_per_cycle`.
+The column bench runs 97 cycles in 1,818 to 1,947 CPU s a corner (18.7 to 20.1 s a cycle), the orders
+bench 21 cycles in 561 to 596 s, the read bench 8 cycles in 596 s at tt (logic on transistors), and
+the offset bench about 5 minutes a sample. Each bench prints its cycle count and run time as
+`cycles`, `run_s` and `run_s_per_cycle`.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 

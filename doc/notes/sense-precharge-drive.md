@@ -30,5 +30,8 @@ the data node at 0.59 to 0.61 V at AZ in both; at 7.2 and 40 kohm the comparator
 read window had closed (design note on strobe delays). A six-read column deck at slow (rows 0 and 1
 three times each, schematic, code 4, with the shorter strobe stages that were later set aside) read
 all six right, with the nodes at 0.57 to 0.61 V at AZ and LD 8.5 to 8.7 ns after each clock edge.
-With the strobe stages as they are, the H reads at slow still decide after the window closes (two-read
-sense bench at 40 and 50 kohm), so the slow corner stays open.
+With the strobe stages as they are, the H reads of the two-read sense deck at slow (40 and 50 kohm)
+decide after the window closes. In the CI run after the change the column bench misclassified 0 of
+32 reads at every corner, slow included (24 of 32 at slow before), and the orders bench missed 0 of
+17 at slow (7 before); the read bench at slow, with the logic on transistors, still left 6 of its 8
+reads undecided inside the window.

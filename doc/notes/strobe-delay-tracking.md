@@ -29,5 +29,7 @@ replica lines copy only in part, and with a development of about 1 ns the U cell
 fast, reads of row 0 then the U cell and of the U cell then the H cell). With the development on
 3.2 um and the settle on 1.8 um the access at slow was 6.145 ns and the fast reads were as
 marginal. The delays of the strobe track IR over C, so a development long enough at fast is too
-long at slow; the stages stay at 2.2, 2.2 and 3.6 um, and the slow corner's read window stays open
-(rows access and classification in the pending list).
+long at slow; the stages stay at 2.2, 2.2 and 3.6 um. In the CI run that followed, the column bench
+(logic on XSPICE gates) misclassified 0 of 32 at every corner, slow included, but the read bench at
+slow (logic on transistors) left 6 of its 8 reads with comparators undecided inside the window, so
+the slow corner's read window stays open (row access in the pending list).
