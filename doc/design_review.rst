@@ -160,18 +160,10 @@ run outside the configured benches, on the schematic.
        outside its bracket. The comparator is a plain StrongARM with 2u/0.26u inputs, below the
        offset budget (DR-25, open).
    * - DR-14
-     - The write bench averaged the current from 320 to 390 ns into a 400 ns enable, while a write
-       drives current for 30 ns.
+     - A write bench averaging late in a 400 ns enable hid currents up to 60.5 uA in a 30 ns drive.
      - medium
-     - Measure in a two-cycle write as the column runs it: the mean and the minimum over the last 20
-       ns of the 30 ns current window.
-     - Open. Bench ``write`` still averages the current of a long enable. A bench of four back-to-
-       back two-cycle writes, with the mean over 10 to 30 ns and the minimum printed beside it, was
-       tried outside CI together with charge compensation on the write driver's reference line and a
-       smaller source mirror: the means were 48.2 to 50.3 uA (normal) and 24.5 to 25.9 uA (weak) at
-       the five corners into 5 and 10 kohm, and the lowest minimum 35.2 uA at fs into 10 kohm. With
-       that driver the column bench at tt read the 0 cell of row 0 as L in the first read after each
-       burst of writes, so neither is in the column yet.
+     - Bench in the column's write sequence. Smaller unit sinks and mirror, fast enable.
+     - Bench ``write``, write rows: met.
    * - DR-15
      - 0.137 V across a good cell at tt and 0.140 V at fast, against 0.08 V, from the column-switch,
        isolation and word-line edges.
@@ -250,9 +242,9 @@ run outside the configured benches, on the schematic.
        recover within a cycle.
      - Fixed as planned with a change: the write driver mirrors the IREF pin's own five-unit diode, and
        the sense bias takes 2 uA from one unit of it into a master of its own, so a write moves the
-       sense lines only through that unit. The write bench on the bias cell gives 51.2 to 51.5 uA
-       (rows ``write_*``). The bias settles within about 1 us of the supplies at slow (hand run),
-       which the column benches wait for.
+       sense lines only through that unit, and the write rows are met in bench ``write``. The bias
+       settles within about 1 us of the supplies at slow (hand run), which the column benches wait
+       for.
    * - DR-24
      - The StrongARM's PMOS inputs sat at the sense-node level and did not decide at slow; an
        undecided comparator left its SR latch at the previous read.

@@ -252,28 +252,28 @@ C {lab_pin.sym} 1180 3580 0 0 {name=l168 lab=ph}
 C {lab_pin.sym} 1220 3610 0 1 {name=l169 lab=ph}
 C {lab_pin.sym} 1220 3580 0 1 {name=l170 lab=VDDH}
 T {IREF pin diode} 40 3820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3980 0 0 {name=MW1 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3980 0 0 {name=MW1 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3950 0 1 {name=l191 lab=IREF}
 C {lab_pin.sym} -20 3980 0 0 {name=l192 lab=IREF}
 C {lab_pin.sym} 20 4010 0 1 {name=l193 lab=VSS}
 C {lab_pin.sym} 20 3980 0 1 {name=l194 lab=VSS}
-T {5 units of 2 uA, the write driver's gate line} 40 4020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 3980 0 0 {name=MW2 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 units of 2 uA, the write driver's gate line, 1u/2u like its sinks} 40 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3980 0 0 {name=MW2 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3950 0 1 {name=l195 lab=IREF}
 C {lab_pin.sym} 280 3980 0 0 {name=l196 lab=IREF}
 C {lab_pin.sym} 320 4010 0 1 {name=l197 lab=VSS}
 C {lab_pin.sym} 320 3980 0 1 {name=l198 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 3980 0 0 {name=MW3 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3980 0 0 {name=MW3 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3950 0 1 {name=l199 lab=IREF}
 C {lab_pin.sym} 580 3980 0 0 {name=l200 lab=IREF}
 C {lab_pin.sym} 620 4010 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 620 3980 0 1 {name=l202 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 3980 0 0 {name=MW4 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 3980 0 0 {name=MW4 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3950 0 1 {name=l203 lab=IREF}
 C {lab_pin.sym} 880 3980 0 0 {name=l204 lab=IREF}
 C {lab_pin.sym} 920 4010 0 1 {name=l205 lab=VSS}
 C {lab_pin.sym} 920 3980 0 1 {name=l206 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3980 0 0 {name=MW5 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3980 0 0 {name=MW5 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3950 0 1 {name=l207 lab=IREF}
 C {lab_pin.sym} 1180 3980 0 0 {name=l208 lab=IREF}
 C {lab_pin.sym} 1220 4010 0 1 {name=l209 lab=VSS}
@@ -299,7 +299,7 @@ C {lab_pin.sym} 600 3060 0 1 {name=l309 lab=VR}
 C {lab_pin.sym} 600 3120 0 1 {name=l310 lab=VSS}
 T {1 pF takes the reset charge of twenty input gates} 640 3130 0 0 0.2 0.2 {}
 T {Sense reference, a branch of its own} -60 4400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4490 0 0 {name=MSU w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4490 0 0 {name=MSU w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4460 0 1 {name=l401 lab=pm}
 C {lab_pin.sym} -20 4490 0 0 {name=l402 lab=IREF}
 C {lab_pin.sym} 20 4520 0 1 {name=l403 lab=VSS}

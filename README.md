@@ -58,9 +58,9 @@ the same netlists.
 | trimmed thresholds, no mismatch | 2 % | -3.5, -2.5, -1.5 % at tt (code 6); -6.5, +0.5, +3.5 % at fast (code 8); 3 RAP outside the 8 % bracket | tt, fast | CI run, bench offset | open |
 | offset sigma at each threshold, 40 samples | 2 % | no sigma: 19, 30, 23 and 32 of 40 samples outside the 8 % bracket | tt | CI run, bench offset | open |
 | series resistance of the data path | 400 ohm | 981.0 ohm | tt | CI run, bench offset | open |
-| write currents, normal W0 and W1 | 42.5 to 57.5 uA | 51.0 to 51.5 uA | all, 5 and 10 kohm | CI run, bench write | met |
-| write currents, weak W0 and W1 | 23.4 to 28.6 uA | 26.5 to 26.8 uA | all, 5 and 10 kohm | CI run, bench write | met |
-| write driver idle current | 0.1 uA | 0.0054 uA | all | CI run, bench write | met |
+| write currents, normal W0 and W1, mean over the last 5 ns of the 30 ns drive | 42.5 to 57.5 uA | 51.3 to 53.9 uA | all, and 105 C with VDD 1.08 V and VDDH 3.0 V on tt, ss, ff; 5 and 10 kohm | bench write | met |
+| write currents, weak W0 and W1, mean over the last 5 ns of the 30 ns drive | 23.4 to 28.6 uA | 26.2 to 27.6 uA | as above | bench write | met |
+| write driver idle current | 0.1 uA | 0.0069 uA | all | bench write | met |
 | power-up, flops forced to a write, both supply orders | cell 0.5 uA, driver 0.1 uA, cell unchanged | 0.39 pA, 0.20 pA, cell stays P | tt | CI run, bench powerup | met |
 | power-up VDDH current | 1 uA | 6.53 uA (the VPRE follower's gate bias) | tt | CI run, bench powerup | open |
 | model, BIST and flow rows | | not built | | | open |

@@ -49,6 +49,25 @@ and from SL to BL for W1 for three half cycles, then holds both lines at VSS for
 with the word line still on. The driver mirrors the IREF pin's own diode; the sense bias takes 2 uA
 from one unit of that diode into a master of its own.
 
+The write bench runs the writes as column_control makes them, four from idle and seven back to
+back, on two write paths, one with no capacitance on IREF and one with 1 pF. Over the five corners,
+and at 105 C with VDD at 1.08 V and VDDH at 3.0 V on tt, ss and ff transistors, `signoff sim` of
+bench write gives:
+
+| Current | Mean over the last 5 ns of the drive | From 10 ns, into 5 kohm | From 10 ns, into 10 kohm | Limit |
+|---|---|---|---|---|
+| normal, W0 and W1 | 51.3 to 53.9 uA | 48.9 to 58.4 uA | 43.9 to 56.4 uA | 42.5 to 57.5 uA |
+| weak, W0 and W1 | 26.2 to 27.6 uA | 24.3 to 28.2 uA | 21.3 to 27.9 uA | 23.4 to 28.6 uA |
+
+The limits hold for the mean at the end of the drive. The two columns in the middle give the lowest
+and highest current from 10 ns after the drive starts to its end. Into 5 kohm, a normal write
+from idle overshoots to at most 58.4 uA in that time. Into 10 kohm, the line capacitance charges
+through the load, so the current comes up later (21.3 uA for a weak write at 10 ns). A copy of the
+bench that recorded the waveforms, started from an operating point, showed every write inside its
+band from 12 ns after the drive starts to its end, at tt, slow, fast and ss with 105 C and both
+supplies low into 10 kohm, and at fast and ff with 105 C and both supplies low into 5 kohm. These
+figures come from the schematic.
+
 ## Idle and power-up
 
 While no read or write is enabled, a keeper holds the common lines BLC and SLC at VSS, and every

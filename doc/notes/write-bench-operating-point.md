@@ -10,4 +10,4 @@ The bench holds nine level shifters and two cross-coupled interlocks, each a lat
 
 ## Fix
 
-The supplies in `benches/write.sp` ramp from 0 V over 20 ns, so the operating point is the trivial all-zero state and every latch powers up as it will on silicon. The idle current is taken at 100 to 170 ns, well after the ramp.
+The supplies in `benches/write.sp` ramp from 0 V over 20 ns, so the operating point is the trivial all-zero state and every latch powers up as it will on silicon. The first write comes at 220 ns, after IREF has settled, and the idle current is taken at 120 to 200 ns and again 100 ns after the last write.
