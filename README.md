@@ -44,7 +44,7 @@ the same netlists.
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
 | column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | CI run, bench column (1,859 CPU s) | met |
-| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, slow, fast, sf and fs | all | CI run, bench column (1,818 to 1,947 CPU s a corner) | met on the schematic; the extracted core is not drawn |
+| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, slow, fast, sf and fs | all | CI run, bench column (1,818 to 1,947 CPU s a corner) | met on the schematic with no mismatch; with mismatch the U and H cells misread (offset rows); the extracted core is not drawn |
 | read_orders: misses of 17 reads and holds | 0 | 0 at slow and fast; at tt ngspice stopped (timestep too small at 1.305 us) | tt, fast, slow | CI run, bench orders | open |
 | read access, word line to last flag | 6 ns at slow | 6.993 ns at slow with 6 of 8 reads undecided in the window; 4.404 ns at tt | slow | CI run, bench read | open |
 | read voltage across a good MTJ | 0.08 V at fast | 0.270 V at fast (no row value: one flag did not change), 0.249 V at tt | fast | CI run, bench read | open |

@@ -7,9 +7,10 @@ drawn yet, and no figure here comes from an extracted netlist or from a model.
 
 ## Read
 
-A read takes the high half of one 20 ns cycle. The rising edge of CLK registers RE and the
-address, and the column switch, the isolation devices of the five sense legs, the read return and
-the VBL source turn on. The strobe then runs the read from the sense enable:
+A read takes one 20 ns cycle. Its outputs are valid at the next rising edge of CLK. At the slow
+corner they change after the falling edge. The rising edge of CLK registers RE and the address,
+and the column switch, the isolation devices of the five sense legs, the read return and the VBL
+source turn on. The strobe then runs the read from the sense enable:
 
 | Step | At tt, after the clock edge | What happens |
 |---|---|---|
@@ -73,9 +74,9 @@ figures come from the schematic.
 While no read or write is enabled, a keeper holds the common lines BLC and SLC at VSS, and every
 column whose select is low has its bit and source lines held at VSS as well. The word lines and
 column switches follow their registers, but the write current and the sense enable also need the
-live pin (W0, W1 or RE), so registers that power up in a write state drive no current. The bias
-lines settle to 1 percent within 309 to 391 ns of both supplies in the leg bench; the column
-benches start their first read 400 ns or more after the supplies.
+live pin (W0, W1 or RE), so registers that power up in a write state drive no current. In the
+column the bias settles within about 1 us of both supplies at slow. Start the first read no
+earlier than that, because a read 400 ns after the supplies can misread.
 
 ## References and trim
 
@@ -92,7 +93,8 @@ The trim scales all four references together in 16 steps of 2 percent, from -14 
 0 to +16 percent at code 15, with a fine and a coarse tap selector at the grounded end of each
 leg. The data path carries a dummy of the two switches in the trim path. The code of each process
 corner comes from `make trim` at 27 C and 1.2 V and is held at every temperature and supply
-(`trim/codes.csv`).
+(`trim/codes.csv`). The code is the mean of the 1.3 RP and 1.6 RP crossing codes, rounded down, so
+it centres the two inner thresholds.
 
 ## Results
 
