@@ -39,6 +39,8 @@ without 1 pF on IREF, at the five corners and at 105 C with VDD 1.08 V and VDDH 
 ff transistors (bench write, schematic).
 
 The smaller units cost matching. Sixteen mismatch samples of the first normal and weak writes at
-tt, in a scratch copy of the bench outside CI, gave a sigma of 1.9 percent of the mean for both
-currents, against 3.7 percent with 0.5u/1u units, which did settle faster. The 2u/4u units were
-not sampled.
+tt, in a scratch copy of the bench with the same unit and mirror sizes, outside CI, gave a sigma of
+1.9 percent of the mean for both currents, against 3.7 percent with 0.5u/1u units, which did
+settle faster. The 2u/4u units were not sampled. The sense bias tap at 1u/2u has four times the
+mismatch variance of the 2u/4u tap in the sense master's 2 uA, which the offset bench sees only
+through its samples.
