@@ -359,8 +359,8 @@ run outside the configured benches, on the schematic.
        inverter, about 0.3 ns after AZ at slow.
      - A six-read column deck at slow and a two-read sense deck at slow (design note on the
        precharge drive); in the CI run bench ``column`` misclassified 0 of 32 at every corner (row
-       ``classification`` met on the schematic) and bench ``orders`` missed 0 of 17 at slow and
-       fast. The read bench at slow (logic on transistors) still leaves 6 of 8 reads undecided
+       ``classification`` met on the schematic) and bench ``orders`` missed 0 of 17 at tt, slow
+       and fast. The read bench at slow (logic on transistors) still leaves 7 of 8 reads undecided
        inside the window (DR-24, row ``access`` open). The one-cell sense bench reads once from an
        operating point and cannot show this fault; the column bench covers back-to-back reads.
    * - R2-1

@@ -34,35 +34,33 @@ so a cell that a single-reference read would pass as a valid bit is flagged inst
 ## Results
 
 Every figure comes from the schematic netlists; no layout is drawn yet and no figure comes from
-the model. "CI run" is the `.ci/run` of the commit that brought the thick-oxide precharge, on a fresh
-clone with an empty HOME (8 cores, 3,278 s wall, ended SIGNOFF OPEN with every failure on the pending
-list). Its CPU total was not printed in full: the column, read and orders benches printed 11,825 CPU s
-between them (197 CPU minutes), and the 41 offset runs and the other benches come on top, so CI is
-over its 200 CPU-minute target. Rows that name a bench run come from `signoff sim` of that bench on
+the model. "CI run" is the `.ci/run` of the commit that brought the settled write driver, on a fresh
+clone with an empty HOME (8 cores, 2,974 s wall, 369 CPU minutes in all, so CI is over its 200
+CPU-minute target). Rows that name a bench run come from `signoff sim` of that bench on
 the same netlists.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | CI run, bench column (1,859 CPU s) | met |
-| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, slow, fast, sf and fs | all | CI run, bench column (1,818 to 1,947 CPU s a corner) | met on the schematic with no mismatch; with mismatch the U and H cells misread (offset rows); the extracted core is not drawn |
-| read_orders: misses of 17 reads and holds | 0 | 0 at slow and fast; at tt ngspice stopped (timestep too small at 1.305 us) | tt, fast, slow | CI run, bench orders | open |
-| read access, word line to last flag | 6 ns at slow | 6.993 ns at slow with 6 of 8 reads undecided in the window; 4.404 ns at tt | slow | CI run, bench read | open |
-| read voltage across a good MTJ | 0.08 V at fast | 0.270 V at fast (no row value: one flag did not change), 0.249 V at tt | fast | CI run, bench read | open |
-| VDD current, continuous read | 300 uA at tt | 389.75 uA | tt | CI run, bench read | open |
+| column_typical: misclassified reads | 0 | 0 of 32, every write landed | tt | CI run, bench column (1,717 CPU s) | met |
+| classification: misclassified reads | 0 at every corner | 0 of 32 at tt, slow, fast, sf and fs | all | CI run, bench column (1,660 to 1,818 CPU s a corner) | met on the schematic with no mismatch; with mismatch the U and H cells misread (offset rows); the extracted core is not drawn |
+| read_orders: misses of 17 reads and holds | 0 | 0 at tt, slow and fast | tt, fast, slow | CI run, bench orders | met |
+| read access, word line to last flag | 6 ns at slow | 7.029 ns at slow with 7 of 8 reads undecided in the window; 4.549 ns at tt | slow | CI run, bench read | open |
+| read voltage across a good MTJ | 0.08 V at fast | 0.270 V at fast, 0.247 V at tt | fast | CI run, bench read | open |
+| VDD current, continuous read | 300 uA at tt | 390.13 uA | tt | CI run, bench read | open |
 | comparator: 1 mV decision, STB to DONE | 0.6 ns | 0.67 ns at fast, undecided at slow (comparator unchanged) | all | CI run, bench comparator | open |
 | comparator: wrong or undecided signs | 0 | 0 at four corners, 2 of 8 at slow | all | CI run, bench comparator | open at slow |
 | sense node capacitance, data and reference | 55 fF | 49.2 to 52.2 fF | all | CI run, bench leg | met |
 | read source margins to saturation | above 0 | 23 mV or more | all | CI run, bench leg | met |
 | data to replica bit-line capacitance | 0.5 % | 0.07 to 0.40 % | tt, slow, fast | CI run, bench bitline | met |
-| bit line to VBL when the word line rises | 10 mV | 0.8 to 24.7 mV, above 10 mV at tt and slow | all | CI run, bench bitline | open |
+| bit line to VBL when the word line rises | 10 mV | 0.8 to 24.1 mV, above 10 mV at tt and slow | all | CI run, bench bitline | open |
 | trimmed thresholds, no mismatch | 2 % | -3.5, -2.5, -1.5 % at tt (code 6); -6.5, +0.5, +3.5 % at fast (code 8); 3 RAP outside the 8 % bracket | tt, fast | CI run, bench offset | open |
-| offset sigma at each threshold, 40 samples | 2 % | no sigma: 19, 30, 23 and 32 of 40 samples outside the 8 % bracket | tt | CI run, bench offset | open |
-| series resistance of the data path | 400 ohm | 981.0 ohm | tt | CI run, bench offset | open |
-| write currents, normal W0 and W1, mean over the last 5 ns of the 30 ns drive | 42.5 to 57.5 uA | 51.3 to 53.9 uA | all, and 105 C with VDD 1.08 V and VDDH 3.0 V on tt, ss, ff; 5 and 10 kohm | bench write | met |
-| write currents, weak W0 and W1, mean over the last 5 ns of the 30 ns drive | 23.4 to 28.6 uA | 26.2 to 27.6 uA | as above | bench write | met |
-| write driver idle current | 0.1 uA | 0.0069 uA | all | bench write | met |
-| power-up, flops forced to a write, both supply orders | cell 0.5 uA, driver 0.1 uA, cell unchanged | 0.39 pA, 0.20 pA, cell stays P | tt | CI run, bench powerup | met |
-| power-up VDDH current | 1 uA | 6.53 uA (the VPRE follower's gate bias) | tt | CI run, bench powerup | open |
+| offset sigma at each threshold, 40 samples | 2 % | no sigma: 25, 27, 30 and 35 of 40 samples outside the 8 % bracket | tt | CI run, bench offset | open |
+| series resistance of the data path | 400 ohm | 981.1 ohm | tt | CI run, bench offset | open |
+| write currents, normal W0 and W1, mean over the last 5 ns of the 30 ns drive | 42.5 to 57.5 uA | 51.3 to 53.9 uA | all, and 105 C with VDD 1.08 V and VDDH 3.0 V on tt, ss, ff; 5 and 10 kohm | CI run, bench write | met |
+| write currents, weak W0 and W1, mean over the last 5 ns of the 30 ns drive | 23.4 to 28.6 uA | 26.2 to 27.6 uA | as above | CI run, bench write | met |
+| write driver idle current | 0.1 uA | 0.0069 uA | all | CI run, bench write | met |
+| power-up, flops forced to a write, both supply orders | cell 0.5 uA, driver 0.1 uA, cell unchanged | 0.40 pA, 0.03 pA, cell stays P | tt | CI run, bench powerup | met |
+| power-up VDDH current | 1 uA | 6.49 uA (the VPRE follower's gate bias) | tt | CI run, bench powerup | open |
 | model, BIST and flow rows | | not built | | | open |
 
 Before the thick-oxide precharge the slow corner misclassified 24 of 32 reads: the low-voltage PMOS
@@ -71,9 +69,9 @@ started near 0.1 V (design note on the precharge drive). Shorter strobe stages b
 bench's access at slow to 5.955 ns with every read right, but cost 17 and 14 misclassified reads at
 fast and fs, and were set aside (design note on strobe delays).
 
-The column bench runs 97 cycles in 1,818 to 1,947 CPU s a corner (18.7 to 20.1 s a cycle), the orders
-bench 21 cycles in 561 to 596 s, the read bench 8 cycles in 596 s at tt (logic on transistors), and
-the offset bench about 5 minutes a sample. Each bench prints its cycle count and run time as
+The column bench runs 97 cycles in 1,660 to 1,818 CPU s a corner (17.1 to 18.7 s a cycle), the orders
+bench 21 cycles in 442 to 492 s, the read bench 8 cycles in 572 s at tt (logic on transistors), the
+offset bench about 5 minutes a sample, and the write bench about 75 s a run. Each bench prints its cycle count and run time as
 `cycles`, `run_s` and `run_s_per_cycle`.
 
 Rows that are not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
