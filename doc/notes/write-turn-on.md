@@ -44,3 +44,7 @@ tt, in a scratch copy of the bench with the same unit and mirror sizes, outside 
 settle faster. The 2u/4u units were not sampled. The sense bias tap at 1u/2u has four times the
 mismatch variance of the 2u/4u tap in the sense master's 2 uA, which the offset bench sees only
 through its samples.
+
+The 1u/2u tap also lowers the sense master current at slow from 2.008 to 1.971 uA (DC run of the
+bias cell), and the read bench at slow leaves 7 of its 8 reads undecided inside the window, one
+more than before, with access at 7.029 ns against 6.993 ns (CI runs).
