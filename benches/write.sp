@@ -105,7 +105,6 @@ let bad = 0
 foreach path a b
   let k = 0
   while k lt 11
-    set i = "$&k"
     let t0 = start[k]
     let tm = t0 + 25n
     let te = t0 + 30n
@@ -117,7 +116,7 @@ foreach path a b
     meas tran imin min i(vmeas$path) from=$&ts to=$&te
     meas tran imax max i(vmeas$path) from=$&ts to=$&te
     if (abs(mean) gt 1e98) or (abs(imin) gt 1e98) or (abs(imax) gt 1e98)
-      echo "write bench: a measure failed in path $path, write $i"
+      echo "write bench: a measure failed in path $path, write from $&t0 s"
       let bad = bad + 1
     end
     let figure = sign[k] * mean * 1e6

@@ -46,5 +46,5 @@ mismatch variance of the 2u/4u tap in the sense master's 2 uA, which the offset 
 through its samples.
 
 The 1u/2u tap also lowers the sense master current at slow from 2.008 to 1.971 uA (DC run of the
-bias cell), and the read bench at slow leaves 7 of its 8 reads undecided inside the window, one
+bias cell's schematic), and the read bench at slow leaves 7 of its 8 reads undecided inside the window, one
 more than before, with access at 7.029 ns against 6.993 ns (CI runs).
